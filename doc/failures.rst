@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor-level modulator, with its cause and
+the fix now in the circuit or bench.
+
+OTA bias dead
+   The IREF pin was not joined to the diode it feeds, so every mirror in the OTA carried no current.
+   The diode now sits on IREF.
+
+OTA gain of 37 dB
+   The folding sinks and the top sources were L = 0.5 um devices at 0.13 to 0.17 V, close to triode,
+   and the cascodes had an intrinsic gain of about 20. Sinks, cascodes and top-source bias moved to
+   L = 1 um and the source headroom to 0.15 to 0.2 V, which gives 41 to 46 dB over the corners. That is
+   still short of 50 dB, and the row stays open.
+
+Positive feedback in the loop-gain bench
+   Side P's capacitors were wired to the OTA's non-inverting input, so the measured loop had a phase
+   of 180 degrees at low frequency. Side P now drives the inverting input in both integrators and in
+   the bench.
+
+Comparator hysteresis
+   The NAND latch loaded QA and QB with gates whose state depended on the last decision, and a 1 mV
+   input reversing each clock kept the old decision. Two inverters now buffer each side, so both see
+   the same load at every decision.
+
+Slow common-mode start
+   The CMFB node has no DC path and came out of the operating point far from balance. With 50 fF
+   refresh capacitors it moved by 7% of its error per clock. CMC is now preset to VBN during reset and
+   the refresh capacitors are 0.1 pF (about 24% per clock).
+
+VOCM dragged by reset and by the level-shift capacitors
+   Tying the outputs to VOCM in reset, and recharging the 1 pF level-shift capacitors from VOCM, pulled
+   the ladder tap along with the OTA output common mode (VOCM reached 0.79 V at ss_cold). Reset now
+   shorts the outputs together, and VOCM and VCMI are driven by unity-gain buffers in biasgen.
+
+Reset left stage one open loop
+   X floats in P2, so during reset the OTA ran open loop into the output short and x1 came out of
+   reset at 0.18 V at ss_cold. X is now pinned to VCMI in reset.
+
+Clock generator operating point at ss_cold
+   From the all-zero guess the phase loop diverged and the operating point failed. Every bench that
+   contains clockgen sets a nodeset for the CLK-low state.
+
+Input switch gate to bulk
+   With the bulk at VSS the bootstrapped gate reached 2.2 V to bulk at ff_hot. The main switch now
+   sits in an isolated p-well tied to the boost capacitor's bottom plate, which layout must provide.
+
+Reference current over corners
+   The plain constant-gm core moved by -40% to +62% over the corners. biasgen now adds a Vgs/R share
+   that tracks the NMOS corner, and IB1 stays within -9% to +1% of 20 uA.
+
+Whole-modulator run time-out
+   At reltol 1e-4 a 282-clock run did not finish in 30 minutes. The modulator bench runs at reltol 1e-3.
+
+Noise referred from the output
+   The first noise estimate divided the P2 output noise by Cs/Cf and gave 66 dB. The charge that P2
+   leaves behind is set by the summing node, so the estimate now takes (Cs + Coff) S - Coff X over Cs.
