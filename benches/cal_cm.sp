@@ -22,9 +22,11 @@ vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 {vdd} 205n {vdd} 205.1n 0)
 rrst rst0 rst 50
-vv v0 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
+* v changes 5 ns into P1, as the comparator's does; at the CLK edge it would reach the DAC before
+* the Cf switch opens
+vv v0 0 pulse(0 {vdd} 15n 100p 100p 49.9n 100n)
 rv v0 v 50
-vvb vb0 0 pulse({vdd} 0 10n 100p 100p 49.9n 100n)
+vvb vb0 0 pulse({vdd} 0 15n 100p 100p 49.9n 100n)
 rvb vb0 vb 50
 vcal cal 0 {vdd}
 rtrim3 vdd trim3 1k

@@ -28,6 +28,9 @@ cvbb vbb 0 50f
 set num_threads=1
 tran 10p 100n
 meas tran tck when v(ck)={0.5*vdd} rise=2
+* A decision that never comes leaves ta or tb at 1 s, which fails the row.
+let ta = 1
+let tb = 1
 meas tran ta when v(va)={0.5*vdd} rise=1 td=55n
 meas tran tb when v(vbb)={0.5*vdd} rise=1 td=55n
 let resolve_ns = max(ta-tck, tb-tck)*1e9

@@ -5,9 +5,10 @@ First integrator input-referred offset with CDS, before calibration
 .include ../circuits/clockgen.spice
 .include ../circuits/biasgen.spice
 
-* Both pins sit at the DAC midpoint (u = 0) and v alternates every clock, so the reference charge
-* cancels over each pair of clocks whatever the capacitor mismatch. What x1 gains over 16 clocks is
-* 0.2 x 16 times the input-referred offset.
+* Both pins sit at the DAC midpoint (u = 0) and v runs +1, -1, -1, +1, so the reference charge
+* cancels over every four clocks whatever the capacitor mismatch, and x1 steps through -0.2, 0, +0.2
+* and 0 V, which keeps integrator leak out of the reading. What x1 gains over 16 clocks is 0.2 x 16
+* times the input-referred offset.
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
@@ -23,9 +24,11 @@ vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 {vdd} 205n {vdd} 205.1n 0)
 rrst rst0 rst 50
-vv v0 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
+* v changes 5 ns into P1, as the comparator's does; at the CLK edge it would reach the DAC before
+* the Cf switch opens
+vv v0 0 pulse(0 {vdd} 165n 100p 100p 99.9n 200n)
 rv v0 v 50
-vvb vb0 0 pulse({vdd} 0 10n 100p 100p 49.9n 100n)
+vvb vb0 0 pulse({vdd} 0 165n 100p 100p 99.9n 200n)
 rvb vb0 vb 50
 vcal cal 0 0
 rtrim3 vdd trim3 1k
@@ -53,12 +56,12 @@ xcs2n s2n vcmi cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 50p 1.26u 0 50p
+tran 50p 1.21u
 
-* x1 at the end of P2, after clock 8 and after clock 24 (CLK rises at 10 ns + k 50 ns)
+* x1 at the end of P2, after clocks 7 and 23, where it is nominally zero (CLK rises at 10 ns + k 50 ns)
 let x1 = v(x1p)-v(x1n)
-meas tran xa find x1 at=459n
-meas tran xb find x1 at=1259n
+meas tran xa find x1 at=409n
+meas tran xb find x1 at=1209n
 let offset_mv = (xb-xa)/(0.2*16)*1e3
 let x1_end_mv = xb*1e3
 print offset_mv x1_end_mv

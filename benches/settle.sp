@@ -25,8 +25,9 @@ bclk clk0 0 v=(time < 1035n) ? v(clkrun) : 0
 rclk clk0 clk 50
 vrst rst0 0 pwl(0 {vdd} 305n {vdd} 305.1n 0)
 rrst rst0 rst 50
-vvrun vrun 0 pulse(0 {vdd} 310n 100p 100p 49.9n 100n)
-bv v 0 v=(time < 1005n) ? v(vrun) : 0
+* v changes 5 ns into P1, as the comparator's does
+vvrun vrun 0 pulse(0 {vdd} 315n 100p 100p 49.9n 100n)
+bv v 0 v=(time < 1015n) ? v(vrun) : 0
 bvb vb 0 v={vdd}-v(v)
 vcal cal 0 0
 rtrim3 vdd trim3 1k

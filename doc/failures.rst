@@ -56,3 +56,9 @@ Whole-modulator run time-out
 Noise referred from the output
    The first noise estimate divided the P2 output noise by Cs/Cf and gave 66 dB. The charge that P2
    leaves behind is set by the summing node, so the estimate now takes (Cs + Coff) S - Coff X over Cs.
+
+Decision changing at the clock edge
+   The first integrator benches switched v at the CLK rising edge, a few hundred picoseconds before
+   P2 and the Cf switch had fallen. The DAC flipped while Cf was still connected, so each change of v
+   added about 0.17 V to x1 and the offset bench read 33 mV with no mismatch. The comparator changes v
+   only after P1 rises, so the benches now change v 5 ns into P1.
