@@ -55,10 +55,10 @@ tran 0.5n 14.12u
 let ptot = -v(vdd)*i(vdd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)
 meas tran pavg avg ptot from=1.31u to=14.11u
 let power_mw = pavg*1e3
+print power_mw
 
 * WAVEFORMS FOR THE POST-PROCESSING
 linearize v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata modulator.txt v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-print power_mw
 .endc
 .end
