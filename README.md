@@ -25,10 +25,37 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 ## Results
 
 Every figure below is from the schematic with junction areas and estimated wire loads, simulated in
-ngspice 45 through `signoff` on the run named in the last column. The full table, with every corner,
-is in `build/signoff/renda/spec/table.md` after `make test`.
+ngspice 45 through `signoff`. The full table, with every corner, is in
+`build/signoff/renda/spec/table.md` after `make test`.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator` |
+| Ones density error, worst of the three inputs | at most 2% | 0% (ss_cold, ff_hot), 1.56% (ss_hot) | other corners | `modulator` |
+| First integrator swing | at most 0.6 V | 0.48 to 0.51 V | all four | `modulator` |
+| Second integrator swing | at most 0.6 V | 0.32 to 0.34 V | all four | `modulator` |
+| Power while converting | at most 2 mW | 1.44 mW | tt | `modulator` |
+| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | 0.94 mV (mean 0.09 mV, sigma 0.29 mV) | tt | `offset` |
+| Full-scale step, settling to 0.05% | at most 22 ns | 20.0 (tt), 42.9 (ss_cold), 32.1 (ss_hot), 19.1 (ff_hot) ns | all four | `settle` |
+| OTA gain, stage one load | at least 50 dB | 41.0 to 46.0 dB | all four | `ota_ac` |
+| OTA phase margin, stage one load | at least 60 deg | 86 to 90 deg | all four | `ota_ac` |
+| OTA gain, stage two load | at least 50 dB | 39.3 to 45.7 dB | all four | `ota_ac` |
+| OTA phase margin, stage two load | at least 60 deg | 84 to 88 deg | all four | `ota_ac` |
+| OTA swing at 40 dB gain | at least 0.6 V | 0.17 to 0.47 V | all four | `ota_ac` |
+| Offset-storage loop phase margin | at least 45 deg | 83 to 84 deg | all four | `ota_ac` |
+| Common-mode loop phase margin | at least 45 deg | 77 to 80 deg | all four | `ota_ac` |
+| OTA supply current, stage one and stage two | | 562 to 729 uA, 306 to 429 uA | all four | `ota_ac` |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 76.7 to 79.3 dB | all four | `noise` |
+| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup` |
+| Comparator decision at 1 mV | at most 5 ns | 0.36 to 1.03 ns | all four | `comparator` |
+| Clock non-overlap and bottom-plate delay | at least 0.5 ns | 0.65 ns and 0.68 ns | ff_hot | `clocks` |
+| Input switch, largest Vg - Vd and Vg - Vs | at most 1.65 V | 1.10 V | ff_hot | `bootswitch` |
+| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.006 to 0.057 mV, 0.38 mV at ss_hot | all four | `int1_step` |
+| OTA tail Vsd in CAL, pins at 0.75 and 0.25 V | at least 0.2 V | 0.193 V (X common mode 0.31 V) | ss_cold | `cal_cm` |
+
+Every figure comes from one `make test` run (`signoff run signoff/renda.toml`) on a clean clone of commit 5690792,
+on the schematic. The worst value over the corners named is given unless a range is
+shown.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
