@@ -1,6 +1,6 @@
 CONFIG := signoff/renda.toml
 CORNER ?= tt
-BENCHES := startup clocks bootswitch comparator ota_ac settle offset noise int1_step cal_cm modulator
+BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator
 
 .PHONY: all test $(BENCHES)
 
@@ -20,4 +20,20 @@ test:
 	python3 -m pytest -q tests || status=1; \
 	echo "OPEN ITEMS (signoff/pending)"; \
 	cat signoff/pending; \
+	exit $$status
+
+# Each block's shortest bench at the crossings of supply, temperature and passives, outside CI
+.PHONY: crossings
+crossings:
+	@status=0; \
+	for run in \
+	  "ota_ac ss_cold,ff_hot_low,ff_cold_high,ss_bcs_hot_low,ff_wcs_hot_low" \
+	  "int1_step ss_cold,ff_hot_low,ff_cold_high,ss_bcs_hot_low,ff_wcs_hot_low" \
+	  "comparator ss_cold,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_cold_low" \
+	  "clocks ss_cold,ff_hot_low,ff_cold_high,ss_bcs_cold_high,ff_wcs_cold_high" \
+	  "startup ss_cold,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_cold_low" \
+	  "bootswitch ss_cold,ff_hot_low,ff_cold_high,ss_bcs_cold_low,ff_wcs_hot_high"; do \
+	  set -- $$run; \
+	  signoff sim signoff/crossings/crossings.toml $$1 --corner $$2 -j 2 || status=1; \
+	done; \
 	exit $$status

@@ -7,6 +7,20 @@ Stage one in CAL with the pins apart, OTA input common mode and tail headroom
 
 * CAL shorts the two Cs bottom plates in place of sampling, so the pins at 0.75 V and 0.25 V must
 * not move X's common mode. v alternates every clock as the loop would at zero input.
+.param tclk=50n tfirst=10n nrst=4 nlead=8 nread=2
+.csparam tread={tfirst+(nrst+nlead)*tclk+tclk/2-1n}
+.csparam nread={nread}
+.csparam tclk={tclk}
+
+* X's common mode is still settling when reading starts, eight clocks after reset, and falls for
+* about ten clocks more (first OTA at ss_cold, from 0.308 V to about 0.284 V, while the tail Vsd
+* rises from 0.193 V to about 0.215 V). So reset and lead-in stay as they were, because a reset two
+* clocks shorter moved tail_vsd_v by 3 mV. The first reading is the worst, so two read clocks stand
+* in for the first cut's eight.
+
+* This option follows the configuration's method=gear and wins. With the 0.5 ns step limit it moved
+* both figures by 0.03 mV at ss_cold against gear at 50 ps.
+.option method=trap
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
@@ -20,7 +34,7 @@ rinn inn0 inn 100
 
 vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdd} 205n {vdd} 205.1n 0)
+vrst rst0 0 pwl(0 {vdd} {tfirst+nrst*tclk-5n} {vdd} {tfirst+nrst*tclk-4.9n} 0)
 rrst rst0 rst 50
 * v changes 5 ns into P1, as the comparator's does; at the CLK edge it would reach the DAC before
 * the Cf switch opens
@@ -53,17 +67,18 @@ xcs2n s2n vcmi cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-save v(xint.xp) v(xint.xn) v(xint.xota.xcore.tail) v(vdd)
-tran 50p 1.06u 0 50p
+save v(xint.xp) v(xint.xn) v(xint.xota.xcore.xmain.tail) v(vdd)
+let tstop = tread + (2*nread-1)*tclk/2 + 1e-9
+tran 50p $&tstop 0 0.5n
 
-* end of each phase of clocks 12 to 19
+* end of each phase of the read clocks
 let xcm = (v(xint.xp)+v(xint.xn))/2
-let vsd = v(vdd)-v(xint.xota.xcore.tail)
+let vsd = v(vdd)-v(xint.xota.xcore.xmain.tail)
 let xcm_max = 0
 let vsd_min = 10
-let k = 24
-while k < 40
-  let t = 10e-9 + k*25e-9 + 24e-9
+let k = 0
+while k < 2*nread
+  let t = tread + k*tclk/2
   meas tran xk find xcm at=$&t
   meas tran vk find vsd at=$&t
   let xcm_max = max(xcm_max, xk)

@@ -28,7 +28,22 @@ cstrobe strobe 0 100f
 .control
 set num_threads=1
 save clk p1 p1b p1d p1db p2 p2b p2d p2db even strobe vdd vdd#branch
-tran 5p 520n 0 20p
+
+* STEP CONTROL
+* With no tmax given, ngspice sets the largest step to tstep, or to a fiftieth of the run under
+* nostepsizelimit, each time the analysis starts or resumes. So the 20 ps step holds over the ninth
+* clock alone, where every edge is measured. Against 20 ps over the whole run, the gaps and delays
+* moved by less than 0.1 ps at tt and ff_hot.
+set nostepsizelimit
+stop when time > 385n
+tran 20p 520n
+delete all
+unset nostepsizelimit
+stop when time > 460n
+resume
+delete all
+set nostepsizelimit
+resume
 let half = 0.5*v(vdd)[0]
 
 * GAPS AND DELAYS ON THE NINTH CLOCK

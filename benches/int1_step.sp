@@ -8,6 +8,19 @@ Stage one P1 with a 1.5 V step on Cs, offset storage undisturbed
 * Every P1 samples u = +0.5 V after a P2 with v = -1, or u = -0.5 V after v = +1, so Cs's bottom
 * plates step by u - v Vref = +1.5 V and -1.5 V in turn while x1 stays within 0.1 V. With S held at
 * VCMI the step must reach neither the output nor X. The offset is the mean of X over both signs.
+* Reading starts on an even clock, so nrst + nlead stays even and nread too.
+.param tclk=50n tfirst=10n nrst=6 nlead=6 nread=8
+.csparam tread={tfirst+(nrst+nlead)*tclk+tclk/2-0.5n}
+.csparam nread={nread}
+.csparam tclk={tclk}
+
+* X at the end of P1 still grows with the time since reset (first OTA at ss_cold, by 3 to 4% a
+* clock), so x_error_mv depends on where the reading sits, and the reset, lead-in and read clocks
+* stay as they were. Two reset, two lead-in and four read clocks moved it by 0.021 mV at ss_cold.
+
+* This option follows the configuration's method=gear and wins. Against gear at 50 ps, trapezoidal
+* integration and the 0.5 ns step limit moved x_error_mv by 0.0008 mV at ss_cold.
+.option method=trap
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
@@ -21,7 +34,7 @@ rinn inn0 inn 100
 
 vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdd} 305n {vdd} 305.1n 0)
+vrst rst0 0 pwl(0 {vdd} {tfirst+nrst*tclk-5n} {vdd} {tfirst+nrst*tclk-4.9n} 0)
 rrst rst0 rst 50
 * v changes 5 ns into P1, as the comparator's does; at the CLK edge it would reach the DAC before
 * the Cf switch opens
@@ -55,24 +68,25 @@ xcs2n s2n vcmi cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(xint.xp) v(xint.xn)
-tran 50p 1.06u 0 50p
+let tstop = tread + (nread-1)*tclk + 1e-9
+tran 50p $&tstop 0 0.5n
 
-* end of P1 of clocks 12 to 19; the even ones follow a P2 with v = +1
+* end of P1 of the read clocks, which start on an even one; the even ones follow a P2 with v = +1
 let out = v(x1p)-v(x1n)
 let x = v(xint.xp)-v(xint.xn)
 let outmax = 0
 let xeven = 0
 let xodd = 0
-let k = 12
-while k < 20
-  let t = 10e-9 + k*50e-9 + 24.5e-9
+let k = 0
+while k < nread
+  let t = tread + k*tclk
   meas tran outk find out at=$&t
   meas tran xk find x at=$&t
   let outmax = max(outmax, abs(outk))
   if k/2 = floor(k/2)
-    let xeven = xeven + xk/4
+    let xeven = xeven + xk/(nread/2)
   else
-    let xodd = xodd + xk/4
+    let xodd = xodd + xk/(nread/2)
   end
   let k = k + 1
 end

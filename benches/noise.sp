@@ -4,15 +4,20 @@ First integrator thermal noise from .noise, an estimate
 .include ../circuits/bootswitch.spice
 .include ../circuits/biasgen.spice
 
-* ngspice has no periodic noise analysis, so each phase is frozen with its switches held and the
-* charge that the phase leaves behind is taken from the total noise of three node combinations:
-*   P1 sampling, across Cs (bootstrapped switch, S switch, source resistance)
-*   P1 offset storage, across Coff (OTA and Cls loop), which reaches S unchanged in P2
-*   P2 transfer, the charge that S and F keep when the Cf switch opens; S and F form an
-*   isolated node in P2, so that charge is (Cs + Coff) S - Coff X, referred to the input over Cs
-* Each sample is white over 0 to fs/2, so 1/OSR of it falls in band. Integration starts at 1 MHz,
-* which leaves out flicker noise (CDS removes it) and less than 1% of the white part.
-* Inductors of 1e12 H only set the DC point of nodes that float in each phase.
+* In P2 the S/F node and the X node are isolated, so Cf receives Cs[(B2 - B1) + k(X1 - X2)], with
+* B the bottom plate of Cs and X the OTA input at the end of each phase, and k = 1 + Cin/Coff + Cin/Cs.
+* The S switch's noise is stored on Coff in P1 and comes back in P2, so it cancels.
+
+* ngspice has no periodic noise analysis, so each phase is held with its switches frozen and the
+* total noise of a node stands for its value at the end of that phase. Each sample is white over
+* 0 to fs/2, so 1/64 of it is in band. Noise is integrated from 1 MHz, because CDS removes flicker
+* noise, to 100 GHz. Inductors of 1e12 H only set the DC point of nodes that float in each phase.
+
+* cs, coff and cin are measured on the held P2 copy and set before the noise runs
+.param cs=1p coff=1p cin=0 cdrive=1 ota_alone=0
+* Charge that one phase leaves on Cf, over Cs. It is the charge on the S side of Cs and Coff less
+* the part that X holds there through the other phase, written out so that S shows its zero weight.
+.func cf(b, s, x) {(s - b) + coff/cs*(s - x) - (1 + coff/cs)*(s - (1 + cin/coff)*x)}
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -31,23 +36,37 @@ rtrim0 trim0 0 1k
 xbias trim3 trim2 trim1 trim0 vcmi vocm ib1 ib2 vdd 0 biasgen
 xload1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* each held copy gets its own noiseless 20 uA, since both cannot share IB1
+
+* The OTA alone for the noise factor is a circuit of its own, because the operating point of all
+* three copies together failed at ss_hot.
+.if (ota_alone == 0)
+
+* every copy gets its own noiseless 20 uA, since they cannot share IB1
 ira vdd ib1a 20u
 irb vdd ib1b 20u
 
 * PHASE 1 HELD
-xa inp inn vrefp vrefn a1p a1n on off on off off on off on off on cal off vcmi vocm ib1a vdd 0 integrator1
+* X and the OTA input are one net inside integrator1, so the X check source sits in series with
+* the inductor that holds X at DC, and X is read on its far side. At AC both sides are one node.
+xa inp inn vrefp vrefn a1p a1n on off on off off on off on off on cal off vcmia vocm ib1a vdd 0 integrator1
+vsa vcmia vcmi 0
 ela1 ela1 0 vol='v(xa.xota.vbn)+5*((v(a1p)+v(a1n))/2-v(vocm))'
 lla1 ela1 xa.xota.cmc 1e12
 lfa1 xa.fp vcmi 1e12
 lfa2 xa.fn vcmi 1e12
 exa1 exa1 0 vol='v(vcmi)+0.5*(v(a1p)-v(a1n))'
 exa2 exa2 0 vol='v(vcmi)-0.5*(v(a1p)-v(a1n))'
-lxa1 exa1 xa.xp 1e12
-lxa2 exa2 xa.xn 1e12
+lxa1 exa1 xap 1e12
+lxa2 exa2 xan 1e12
+vxap xap xa.xp 0
+vxan xan xa.xn 0
 
-* PHASE 2 HELD, v = +1
-xb inp inn vrefp vrefn b1p b1n off on off on on off on off on off cal off vcmi vocm ib1b vdd 0 integrator1
+* PHASE 2 HELD, V HIGH
+* X and S are driven alike through cdrive, so Coff carries no current and X draws Cin alone. Cs
+* is read from its own reference source, and Coff with S driven and X still. cdrive then opens.
+xb inp inn vrefpb vrefnb b1p b1n off on off on on off on off on off cal off vcmi vocm ib1b vdd 0 integrator1
+vrefpb vrefpb 0 {vref}
+vrefnb vrefnb 0 0
 elb1 elb1 0 vol='v(xb.xota.vbn)+5*((v(b1p)+v(b1n))/2-v(vocm))'
 llb1 elb1 xb.xota.cmc 1e12
 lsb1 xb.sp vcmi 1e12
@@ -56,34 +75,127 @@ exb1 exb1 0 vol='v(vcmi)+0.5*(v(b1p)-v(b1n))'
 exb2 exb2 0 vol='v(vcmi)-0.5*(v(b1p)-v(b1n))'
 lxb1 exb1 xb.xp 1e12
 lxb2 exb2 xb.xn 1e12
+cdxp xb.xp dxp {cdrive}
+cdxn xb.xn dxn {cdrive}
+cdsp xb.sp dsp {cdrive}
+cdsn xb.sn dsn {cdrive}
+vdxp dxp 0 0 ac 1
+vdxn dxn 0 0 ac 1 180
+vdsp dsp 0 0 ac 1
+vdsn dsn 0 0 ac 1 180
 
-* NOISE READOUT
-esamp esamp 0 vol='v(xa.bp)-v(xa.sp)-v(xa.bn)+v(xa.sn)'
-estor estor 0 vol='v(xa.sp)-v(xa.xp)-v(xa.sn)+v(xa.xn)'
-etran etran 0 vol='((0.8+1.0)*(v(xb.sp)-v(xb.sn))-1.0*(v(xb.xp)-v(xb.xn)))/0.8'
+* READOUTS
+er1p r1p 0 vol='cf(v(xa.bp), v(xa.sp), v(xap))'
+er1 r1 0 vol='cf(v(xa.bp), v(xa.sp), v(xap)) - cf(v(xa.bn), v(xa.sn), v(xan))'
+er2 r2 0 vol='cf(v(xb.bn), v(xb.sn), v(xb.xn)) - cf(v(xb.bp), v(xb.sp), v(xb.xp))'
+
+.else
+
+* OTA ALONE
+* Inputs held at AC and bias noiseless, so that all of its output noise is the OTA's own.
+iro vdd ib1o 20u
+xo oxn oxp o1p o1n vocm off on on off off ib1o vdd 0 ota
+elo1 elo1 0 vol='v(xo.vbn)+5*((v(o1p)+v(o1n))/2-v(vocm))'
+llo1 elo1 xo.cmc 1e12
+exo1 exo1 0 vol='v(vcmi)+0.5*(v(o1p)-v(o1n))'
+exo2 exo2 0 vol='v(vcmi)-0.5*(v(o1p)-v(o1n))'
+lxo1 exo1 oxp 1e12
+lxo2 exo2 oxn 1e12
+cxo1 oxp 0 1
+cxo2 oxn 0 1
+.endif
 
 .control
 set num_threads=1
-op
 
-noise v(esamp) vinp dec 10 1e6 1e11
-let total = onoise_total
-set sampling = "$&total"
-noise v(estor) vinp dec 10 1e6 1e11
-let total = onoise_total
-set storage = "$&total"
-noise v(etran) vinp dec 10 1e6 1e11
-let total = onoise_total
-set transfer = "$&total"
+* CIN, CS AND COFF
+alter vinp acmag=0
+ac lin 1 1e6 1e6
+let cin = -imag(i(vdxp))/(2*pi*frequency)
+let cs = imag(i(vrefpb))/(2*pi*frequency)
+set cin_value = "$&cin"
+set cs_value = "$&cs"
+alter vdxp acmag=0
+alter vdxn acmag=0
+ac lin 1 1e6 1e6
+let coff = imag(i(vdxp))/(2*pi*frequency)
+set coff_value = "$&coff"
+alterparam cin = $cin_value
+alterparam cs = $cs_value
+alterparam coff = $coff_value
+alterparam cdrive = 1e-21
+reset
 
-let sampling_uv = $sampling*1e6
-let storage_uv = $storage*1e6
-let transfer_uv = $transfer*1e6
-let input_var = $sampling^2 + $storage^2 + $transfer^2
-let inband_var = input_var/64
-let thermal_snr_db = 10*log10(0.125/inband_var)
+* P1 SAMPLE AND THE S SWITCH'S SHARE
+noise v(r1) vinp dec 10 1e6 1e11 1
+set r1_total = "$&onoise_total"
+* ngspice gives a device's integrated noise a name that cannot be read back, so its density is
+* integrated here between points as a power law, as ngspice itself does.
+setplot previous
+let n = length(frequency)
+let density = onoise_n.xa.xmshp.nsg13_lv_nmos^2 + onoise_n.xa.xmshn.nsg13_lv_nmos^2
+let ratio = frequency[1,n-1]/frequency[0,n-2]
+let slope = ln(density[1,n-1]/density[0,n-2])/ln(ratio) + 1
+let piece = density[0,n-2]*frequency[0,n-2]/slope*(ratio^slope - 1)
+let s_total = sqrt(mean(piece)*length(piece))
+set s_total = "$&s_total"
+
+* OTHER SAMPLES
+noise v(r2) vinp dec 10 1e6 1e11
+set r2_total = "$&onoise_total"
+noise v(xa.bp, xa.bn) vinp dec 10 1e6 1e11
+set b1_total = "$&onoise_total"
+noise v(xb.bp, xb.bn) vinp dec 10 1e6 1e11
+set b2_total = "$&onoise_total"
+noise v(xa.xp, xa.xn) vinp dec 10 1e6 1e11
+set x1_total = "$&onoise_total"
+noise v(xb.xp, xb.xn) vinp dec 10 1e6 1e11
+set x2_total = "$&onoise_total"
+
+* CHECKS
+* vxap moves X against the OTA input by 1 mV, which must move R1 by k mV. vsa moves S by 1 mV on
+* both sides at once, so it is read on side P alone, where it must move R1 by nothing. The points
+* are one DC sweep, because each then starts from the one before.
+dc vxap 0 1m 1m vsa 0 1m 1m
+let check_x = (v(r1)[1] - v(r1)[0])/1e-3
+let check_s = (v(r1p)[2] - v(r1p)[0])/1e-3
+set check_x = "$&check_x"
+set check_s = "$&check_s"
+
+* OTA NOISE FACTOR
+* Output noise of the OTA alone over its input pair's share at 20 MHz, which is well inside the
+* OTA's bandwidth and above most of the pair's flicker noise. The pair is found by its instance
+* path in ota.spice, which must follow any renaming there.
+alterparam ota_alone = 1
+reset
+noise v(o1p, o1n) vinp lin 1 20e6 20e6 1
+let factor = onoise_spectrum^2/(onoise_n.xo.xcore.xmain.xm1.nsg13_lv_pmos^2 + onoise_n.xo.xcore.xmain.xm2.nsg13_lv_pmos^2)
+set factor = "$&factor"
+
+* FIGURES
+* The terms share sources and are correlated within a phase, so the in-band total is taken from
+* the two readouts, not from the terms.
+let cin_ff = $cin_value*1e15
+let cs_ff = $cs_value*1e15
+let coff_ff = $coff_value*1e15
+let k = 1 + $cin_value/$coff_value + $cin_value/$cs_value
+let ota_noise_factor = $factor
+let in_switch_uv = $b1_total*1e6
+let dac_switch_uv = $b2_total*1e6
+let ota_p1_uv = k*$x1_total*1e6
+let ota_p2_uv = k*$x2_total*1e6
+let s_switch_uv = $s_total*1e6
+let p1_uv = $r1_total*1e6
+let p2_uv = $r2_total*1e6
+let inband_var = ($r1_total^2 + $r2_total^2)/64
 let inband_uv = sqrt(inband_var)*1e6
+let thermal_snr_db = 10*log10(0.125/inband_var)
+let check_x_ratio = $check_x/k
+let check_s_mv = $check_s
 echo "thermal noise below is an estimate from .noise with the switches held"
-print sampling_uv storage_uv transfer_uv inband_uv thermal_snr_db
+print cin_ff cs_ff coff_ff k ota_noise_factor
+print in_switch_uv dac_switch_uv ota_p1_uv ota_p2_uv s_switch_uv
+print p1_uv p2_uv inband_uv thermal_snr_db
+print check_x_ratio check_s_mv
 .endc
 .end

@@ -5,10 +5,21 @@ First integrator input-referred offset with CDS, before calibration
 .include ../circuits/clockgen.spice
 .include ../circuits/biasgen.spice
 
-* Both pins sit at the DAC midpoint (u = 0) and v runs +1, -1, -1, +1, so the reference charge
-* cancels over every four clocks whatever the capacitor mismatch, and x1 steps through -0.2, 0, +0.2
-* and 0 V, which keeps integrator leak out of the reading. What x1 gains over 16 clocks is 0.2 x 16
-* times the input-referred offset.
+* Both pins sit at the DAC midpoint (u = 0) and v runs +1, -1, -1, +1 from the first clock after
+* reset, so the reference charge cancels over every four clocks whatever the capacitor mismatch, and
+* x1 steps through -0.2, 0, +0.2 and 0 V, which keeps integrator leak out of the reading. What x1
+* gains over the ncount clocks after the lead-in is 0.2 ncount times the input-referred offset. Both
+* counts stay multiples of four.
+.param tclk=50n tfirst=10n nrst=2 nlead=4 ncount=16
+.csparam tread={tfirst+(nrst+nlead)*tclk-1n}
+.csparam ncount={ncount}
+.csparam tclk={tclk}
+
+* The reading still drifts slowly after reset, so it depends on where the window sits. Two reset
+* clocks in place of four, trapezoidal integration (this option follows the configuration's gear
+* and wins) and a 0.5 ns step limit moved offset_mv by at most 0.003 mV at tt, with and without
+* mismatch. A count of eight moved single samples by up to 0.014 mV.
+.option method=trap
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
@@ -20,15 +31,15 @@ rinp inp0 inp 100
 vinn inn0 0 {vref/2}
 rinn inn0 inn 100
 
-vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+vclk clk0 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2-100p} {tclk})
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdd} 205n {vdd} 205.1n 0)
+vrst rst0 0 pwl(0 {vdd} {tfirst+nrst*tclk-5n} {vdd} {tfirst+nrst*tclk-4.9n} 0)
 rrst rst0 rst 50
 * v changes 5 ns into P1, as the comparator's does; at the CLK edge it would reach the DAC before
 * the Cf switch opens
-vv v0 0 pulse(0 {vdd} 165n 100p 100p 99.9n 200n)
+vv v0 0 pulse(0 {vdd} {tfirst+(nrst-1)*tclk+5n} 100p 100p {2*tclk-100p} {4*tclk})
 rv v0 v 50
-vvb vb0 0 pulse({vdd} 0 165n 100p 100p 99.9n 200n)
+vvb vb0 0 pulse({vdd} 0 {tfirst+(nrst-1)*tclk+5n} 100p 100p {2*tclk-100p} {4*tclk})
 rvb vb0 vb 50
 vcal cal 0 0
 rtrim3 vdd trim3 1k
@@ -56,13 +67,15 @@ xcs2n s2n vcmi cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 50p 1.21u
+let tend = tread + ncount*tclk
+let tstop = tend + 1e-9
+tran 50p $&tstop 0 0.5n
 
-* x1 at the end of P2, after clocks 7 and 23, where it is nominally zero (CLK rises at 10 ns + k 50 ns)
+* x1 at the end of P2, where it is nominally zero, before and after the counted clocks
 let x1 = v(x1p)-v(x1n)
-meas tran xa find x1 at=409n
-meas tran xb find x1 at=1209n
-let offset_mv = (xb-xa)/(0.2*16)*1e3
+meas tran xa find x1 at=$&tread
+meas tran xb find x1 at=$&tend
+let offset_mv = (xb-xa)/(0.2*ncount)*1e3
 let x1_end_mv = xb*1e3
 print offset_mv x1_end_mv
 .endc

@@ -5,9 +5,19 @@ First integrator full-scale step after a real P1
 .include ../circuits/clockgen.spice
 .include ../circuits/biasgen.spice
 
-* Six clocks under reset and fourteen with u = 0 and v alternating, which bring x1 back to zero and
-* let the common-mode loop settle. Then one real P1 samples u = +1 V and CLK stays low for 265 ns,
-* so P2 is long enough to give the final value. The DAC gives v = -1 there, so Cs sees 2 V.
+* One clock under reset and eight lead-in clocks with u = 0 and v alternating bring x1 back to zero
+* and let the common-mode loop settle. Against the first lead-in of 6 and 14 clocks, this one moved
+* settle_ns by 0.014 ns at tt on the first OTA, and six lead-in clocks moved it by 0.15 ns. Then one
+* real P1 samples u = +1 V at tsample and CLK stays low for 265 ns, so P2 is long enough to give the
+* final value. The DAC gives v = -1 there, so Cs sees 2 V.
+.param tclk=50n tfirst=10n nrst=1 nlead=8
+.param tsample={tfirst+(nrst+nlead)*tclk}
+.csparam tsample={tsample}
+.csparam tfall={tsample+tclk/2}
+
+* This option comes after the configuration's method=gear and wins. Trapezoidal integration takes a
+* quarter off the CPU time and moved settle_ns by 0.001 ns at tt.
+.option method=trap
 
 vdd vdd 0 {vdd}
 vhalf half 0 {0.5*vdd}
@@ -15,19 +25,19 @@ vrefp refp 0 {vref}
 rrefp refp vrefp 20
 vrefn refn 0 0
 rrefn refn vrefn 20
-vinp inp0 0 pwl(0 0.5 1000n 0.5 1000.1n 1.0)
+vinp inp0 0 pwl(0 0.5 {tsample-10n} 0.5 {tsample-9.9n} 1.0)
 rinp inp0 inp 100
-vinn inn0 0 pwl(0 0.5 1000n 0.5 1000.1n 0)
+vinn inn0 0 pwl(0 0.5 {tsample-10n} 0.5 {tsample-9.9n} 0)
 rinn inn0 inn 100
 
-vclkrun clkrun 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
-bclk clk0 0 v=(time < 1035n) ? v(clkrun) : 0
+vclkrun clkrun 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2-100p} {tclk})
+bclk clk0 0 v=(time < {tsample+tclk/2}) ? v(clkrun) : 0
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdd} 305n {vdd} 305.1n 0)
+vrst rst0 0 pwl(0 {vdd} {tsample-(nlead*tclk)-5n} {vdd} {tsample-(nlead*tclk)-4.9n} 0)
 rrst rst0 rst 50
 * v changes 5 ns into P1, as the comparator's does
-vvrun vrun 0 pulse(0 {vdd} 315n 100p 100p 49.9n 100n)
-bv v 0 v=(time < 1015n) ? v(vrun) : 0
+vvrun vrun 0 pulse(0 {vdd} {tsample-nlead*tclk+5n} 100p 100p {tclk-100p} {2*tclk})
+bv v 0 v=(time < {tsample+5n}) ? v(vrun) : 0
 bvb vb 0 v={vdd}-v(v)
 vcal cal 0 0
 rtrim3 vdd trim3 1k
@@ -55,24 +65,63 @@ xcs2n s2n vcmi cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(half) v(xint.xota.xcore.tail) i(vdd)
-tran 20p 1300n 0 20p
+save v(x1p) v(x1n) v(p2) v(half) v(xint.xota.vbn)
+
+* TIMING
+* P2 of the step clock starts about 1 ns after CLK falls at tfall
+let tfine = tfall - 2e-9
+let tcoarse = tfall + 50e-9
+let tfinal = tfall + 255e-9
+let tstop = tfinal + 10e-9
+
+* STEP CONTROL
+* With no tmax given, ngspice sets the largest step to tstep, or to a fiftieth of the run under
+* nostepsizelimit, each time the analysis starts or resumes. So the 20 ps step holds from tfine to
+* tcoarse alone, and the lead-in and the flat end of P2 run on the truncation error's steps.
+set nostepsizelimit
+stop when time > $&tfine
+tran 20p $&tstop
+delete all
+unset nostepsizelimit
+stop when time > $&tcoarse
+resume
+delete all
+set nostepsizelimit
+resume
+
+* SETTLING
 let x1 = v(x1p)-v(x1n)
-meas tran t2 when v(p2)=v(half) rise=1 td=1020n
-meas tran xstart find x1 at=1008n
-meas tran xfinal find x1 at=1290n
+meas tran t2 when v(p2)=v(half) rise=1 td=$&tfine
+let tprev = tsample - 2e-9
+meas tran xstart find x1 at=$&tprev
+meas tran xfinal find x1 at=$&tfinal
 let step = xfinal-xstart
 let err = abs(x1-xfinal)/abs(step)
 meas tran tsettle when err=5e-4 fall=last
 let settle_ns = (tsettle-t2)*1e9
 
-* slew segment, from the phase start to 90% of the step
+* SLEW AND LINEAR PARTS
 let frac = (x1-xstart)/step
-meas tran t10 when frac=0.1 rise=1 td=1036n
-meas tran t90 when frac=0.9 rise=1 td=1036n
+meas tran t10 when frac=0.1 rise=1 td=$&t2
+meas tran t90 when frac=0.9 rise=1 td=$&t2
 let slew_ns = (t90-t2)*1e9
+let linear_ns = settle_ns-slew_ns
 let slew_v_per_us = 0.8*step/(t90-t10)/2*1e-6
 let step_v = step
-print settle_ns slew_ns slew_v_per_us step_v
+
+* ERROR AT 15 AND 22 NS
+let errpct = 100*err
+let t15 = t2 + 15e-9
+let t22 = t2 + 22e-9
+meas tran error15_pct find errpct at=$&t15
+meas tran error22_pct find errpct at=$&t22
+
+* VBN DURING THE STEP P2
+meas tran vbn_start find v(xint.xota.vbn) at=$&t2
+meas tran vbn_high max v(xint.xota.vbn) from=$&t2 to=$&tfinal
+meas tran vbn_low min v(xint.xota.vbn) from=$&t2 to=$&tfinal
+let vbn_kick_mv = max(vbn_high-vbn_start, vbn_start-vbn_low)*1e3
+
+print settle_ns slew_ns linear_ns slew_v_per_us step_v error15_pct error22_pct vbn_kick_mv
 .endc
 .end

@@ -44,8 +44,7 @@ XM20 ib1_tail vbs VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 XM21 ib1_tail vbs VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one of four units, 20 uA
 XM22 IB1 vbpc ib1_tail VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, one of two
 XM23 IB1 vbpc ib1_tail VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, one of two
-XM24 ib2_tail vbs VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one of two units, 10 uA
-XM25 ib2_tail vbs VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one of two units, 10 uA
+XM24 ib2_tail vbs VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit, 5 uA for stage two
 XM26 IB2 vbpc ib2_tail VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
 
 * TRIM INVERTERS

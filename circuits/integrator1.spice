@@ -31,15 +31,17 @@ XMdpl BP DPL VREFN VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=1
 XMdnh BN DNHB VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 XMdnl BN DNL VREFN VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* SAMPLING CAPACITORS, 4 UNITS
+* SAMPLING CAPACITORS, 5 UNITS
 XCsp1 BP SP cap_cmim w=11.5u l=11.5u
 XCsp2 BP SP cap_cmim w=11.5u l=11.5u
 XCsp3 BP SP cap_cmim w=11.5u l=11.5u
 XCsp4 BP SP cap_cmim w=11.5u l=11.5u
+XCsp5 BP SP cap_cmim w=11.5u l=11.5u
 XCsn1 BN SN cap_cmim w=11.5u l=11.5u
 XCsn2 BN SN cap_cmim w=11.5u l=11.5u
 XCsn3 BN SN cap_cmim w=11.5u l=11.5u
 XCsn4 BN SN cap_cmim w=11.5u l=11.5u
+XCsn5 BN SN cap_cmim w=11.5u l=11.5u
 
 * SUMMING NODE
 XMshp SP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens first, at VCMI level
@@ -48,7 +50,7 @@ XMshn SN P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMflp SP P2 FP VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u $ about 60 ohm, pole far above crossover
 XMfln SN P2 FN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
 
-* INTEGRATING CAPACITORS, 20 UNITS
+* INTEGRATING CAPACITORS, 25 UNITS
 XCfp1 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfp2 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfp3 FP OUTP cap_cmim w=11.5u l=11.5u
@@ -69,6 +71,11 @@ XCfp17 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfp18 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfp19 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfp20 FP OUTP cap_cmim w=11.5u l=11.5u
+XCfp21 FP OUTP cap_cmim w=11.5u l=11.5u
+XCfp22 FP OUTP cap_cmim w=11.5u l=11.5u
+XCfp23 FP OUTP cap_cmim w=11.5u l=11.5u
+XCfp24 FP OUTP cap_cmim w=11.5u l=11.5u
+XCfp25 FP OUTP cap_cmim w=11.5u l=11.5u
 XCfn1 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn2 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn3 FN OUTN cap_cmim w=11.5u l=11.5u
@@ -89,31 +96,40 @@ XCfn17 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn18 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn19 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn20 FN OUTN cap_cmim w=11.5u l=11.5u
+XCfn21 FN OUTN cap_cmim w=11.5u l=11.5u
+XCfn22 FN OUTN cap_cmim w=11.5u l=11.5u
+XCfn23 FN OUTN cap_cmim w=11.5u l=11.5u
+XCfn24 FN OUTN cap_cmim w=11.5u l=11.5u
+XCfn25 FN OUTN cap_cmim w=11.5u l=11.5u
 
-* OFFSET STORAGE, 5 UNITS
+* OFFSET STORAGE, 6 UNITS
 XCop1 SP XP cap_cmim w=11.5u l=11.5u
 XCop2 SP XP cap_cmim w=11.5u l=11.5u
 XCop3 SP XP cap_cmim w=11.5u l=11.5u
 XCop4 SP XP cap_cmim w=11.5u l=11.5u
 XCop5 SP XP cap_cmim w=11.5u l=11.5u
+XCop6 SP XP cap_cmim w=11.5u l=11.5u
 XCon1 SN XN cap_cmim w=11.5u l=11.5u
 XCon2 SN XN cap_cmim w=11.5u l=11.5u
 XCon3 SN XN cap_cmim w=11.5u l=11.5u
 XCon4 SN XN cap_cmim w=11.5u l=11.5u
 XCon5 SN XN cap_cmim w=11.5u l=11.5u
+XCon6 SN XN cap_cmim w=11.5u l=11.5u
 
-* LEVEL SHIFT, 5 UNITS
+* LEVEL SHIFT, 6 UNITS
 * Cls closes the OTA around itself in P1 and holds VOCM - VCMI, so X sits at VCMI plus the offset.
 XClp1 KP LP cap_cmim w=11.5u l=11.5u
 XClp2 KP LP cap_cmim w=11.5u l=11.5u
 XClp3 KP LP cap_cmim w=11.5u l=11.5u
 XClp4 KP LP cap_cmim w=11.5u l=11.5u
 XClp5 KP LP cap_cmim w=11.5u l=11.5u
+XClp6 KP LP cap_cmim w=11.5u l=11.5u
 XCln1 KN LN cap_cmim w=11.5u l=11.5u
 XCln2 KN LN cap_cmim w=11.5u l=11.5u
 XCln3 KN LN cap_cmim w=11.5u l=11.5u
 XCln4 KN LN cap_cmim w=11.5u l=11.5u
 XCln5 KN LN cap_cmim w=11.5u l=11.5u
+XCln6 KN LN cap_cmim w=11.5u l=11.5u
 XMkxp KP P1 XP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ at VCMI level
 XMkxn KN P1 XN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlon LP P1 OUTP VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u $ in the P1 loop, mid-rail at ss_cold

@@ -2,7 +2,7 @@
 
 * OTA
 * Side P feeds the OTA's inverting input, so OUTP integrates INP.
-Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF VDD VSS ota
+Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF VDD VSS ota rref=108u $ IREF of 5 uA, a quarter of stage one's
 
 * SWITCH CONTROL
 * EVEN changes in P1, while every ping-pong switch is open.

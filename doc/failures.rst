@@ -62,3 +62,25 @@ Decision changing at the clock edge
    P2 and the Cf switch had fallen. The DAC flipped while Cf was still connected, so each change of v
    added about 0.17 V to x1 and the offset bench read 33 mV with no mismatch. The comparator changes v
    only after P1 rises, so the benches now change v 5 ns into P1.
+
+Boosted OTA with no operating point
+   With both cascodes boosted, ngspice found no operating point from the all-zero guess in the loop
+   benches, and the unclamped controlled sources that close their DC loops let it settle in rail
+   states with the inputs at several volts. ``ota_bias`` and ``ota_main`` now carry a nodeset at the
+   intended bias, and the controlled sources in ``ota_ac`` are clamped to the supply range.
+
+Dead PMOS booster
+   The PMOS booster's folding sources were single 22 um fingers at VBP, and the kit's models gave
+   them 6 uA where the 10 um fingers of the top sources gave 17 uA per 22 um. The booster's folding
+   nodes collapsed to 0.03 V, its output sat at 0.09 V, and the PMOS cascode ran in triode with TN at
+   0.66 V. Every mirror at VBP and VBN now uses fingers of about 10 um.
+
+Folding-node references scaled with the current
+   VRN and VRP are IREF/2 across an rppd, so stage two at a quarter of stage one's current put its
+   sinks at 0.055 V and starved its PMOS booster. The rppd length is now a parameter of ``ota``
+   (27 um in stage one, 108 um in stage two).
+
+Sink replica carrying too much
+   The first VBN replica was a 2.1 um finger at 4.75 uA/um, and the half of each sink set by VBN
+   carried 300 uA where 190 uA was meant, so CMC had to sit 0.1 V below VBN and the output common mode
+   would have moved off VOCM. The sinks now run at 1.2 uA/um and the replica is one sink finger.
