@@ -181,6 +181,10 @@ we compared every deck with the file as it stood.
 The two OTA versions differ, so the ``ota_ac`` and ``int1_step`` figures below do not describe
 the same OTA. Neither is the final design, and the target will be run again on it.
 
+The OTA of commit e03b1d0 (boosters in 10 um fingers, 40 um input pair, clamped controlled sources
+in ``ota_ac``) has not been through the crossings yet. The failed operating points of ``ota_ac``
+below came from the unclamped sources of that bench, since fixed, so the crossings are not closed.
+
 Results
 -------
 

@@ -73,3 +73,86 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - Bench ``bootswitch`` at every corner (rows switch_gate_drain, switch_gate_source,
        switch_gate_bulk, switch_any_pair), INP = 1.0 V after a VREFN phase. The bottom-plate
        equalisation in the gap is not built; the slow gate alone keeps every pair within 1.65 V.
+
+Review of the first transistor cut and of the changed OTA plan
+==============================================================
+
+The first cut on transistors was read by a reviewer who had no part in it, with single-corner
+simulations of copied benches and a numpy run of the loop equations (R9 to R13). The changed OTA plan
+that followed was reviewed by hand and numpy calculation (R14 to R18). The table keeps each failing
+case, the fix now in the circuit or bench, and the run that covers it. Figures are from
+``signoff sim`` on the schematic, and ``signoff/pending`` holds the rows still missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - At ss_cold the OTA's gain was 45.7 dB, limited by an NMOS cascode with gm/gds of 26.5 and by
+       sinks and top sources close to triode.
+     - blocks ota_gain, ota2_gain, ota_swing, int1_x_error
+     - Gain-boosted NMOS and PMOS cascodes, sinks and top sources at 0.12 V, input pair near weak
+       inversion.
+     - ``ota_ac`` at every corner: gain 61.2 to 67.8 dB (stage one) and 66.0 to 75.1 dB (stage two),
+       swing 0.74 to 0.98 V. ``int1_step`` x_error_mv 0.0026 mV at ss_cold and 0.038 mV at ss_hot.
+   * - R10
+     - The noise bench dropped Cs B from the P2 charge, counted the S switch twice and referred the
+       stored OTA noise 1:1 instead of k.
+     - blocks noise_snr
+     - ``noise`` rebuilt from charge conservation on the S/F node, with Cin, Cs and Coff read from the
+       operating point and a self-check on X and S.
+     - ``noise`` at every corner (rows noise_snr, noise_check_x, noise_check_s). The self-checks read
+       0.9993 to 0.9997 and under 0.0011 mV. noise_snr is still missed (74.6 dB at ff_hot).
+   * - R11
+     - At ss_cold stage one settled in 42.9 ns, slewing at 35 V/us per side with an undecoupled bias.
+     - blocks int1_settle
+     - Boosted OTA, 380 uA tail, VBN, VBP and both booster references decoupled with 2 pF.
+     - ``settle`` at every corner, printing slew and linear segments, the error at 15 and 22 ns and
+       VBN's excursion: 11.1 to 16.7 ns at tt, ss_hot and ff_hot, 23.5 ns at ss_cold (still missed).
+   * - R12
+     - x1 swung 0.48 to 0.51 V while the OTA kept 40 dB only over 0.17 to 0.47 V.
+     - blocks model_sndr, makes the density rows invalid evidence
+     - R9.
+     - ``ota_ac`` swing_v 0.74 to 0.98 V at every corner, against int1_swing of 0.51 V at tt.
+   * - R13
+     - A clean clone's CI took 104 minutes and 723 CPU-minutes.
+     - blocks landing on a smaller machine
+     - The short benches use a 20 ps step only over their measured window and trapezoidal
+       integration where it moves no figure by more than a tenth of its margin.
+     - ``.ci/run`` prints its wall and CPU time. The README records each bench's CPU time.
+   * - R14
+     - The noise shares added to exactly 80.0 dB.
+     - blocks noise_snr
+     - Stage one's capacitors 1.25 times larger (Cs 1.0 pF, Cf 5.0 pF, Coff and Cls 1.2 pF).
+     - ``noise`` at every corner and modulator power at tt (1.78 mW).
+   * - R15
+     - A plain booster cannot reach its cascode gate at ss_cold and 1.08 V, and at 10 uA it was too
+       slow.
+     - blocks int1_settle, int1_x_error
+     - Folded boosters of 25 uA (NMOS cascodes) and 35 uA (PMOS cascodes), short cascodes, no
+       capacitor on a booster-driven gate.
+     - ``ota_ac`` breaks each booster loop (rows booster_phase_margin, booster_crossover), and
+       ``ota_start`` ramps the supply at ss_cold and ff_hot (row booster_hold). All three are still
+       missed at some corner.
+   * - R16
+     - The settling budget assumed Cin of 0.2 pF, while a weak-inversion pair at L = 0.5 um has 0.5 pF.
+     - blocks int1_settle, noise_snr
+     - Input pair at L = 0.15 um and 40 um wide.
+     - ``ota_ac`` prints cin_ff (row ota_input_capacitance): 59 to 65 fF.
+   * - R17
+     - The plan's own per-run caps added to 264 CPU-minutes before the model and extracted benches.
+     - blocks CI on a 2-core machine
+     - Caps of 20, 2 and 1.5 CPU-minutes a modulator run, offset sample and other run.
+     - ``.ci/run`` prints its CPU time. The caps are not met yet (a modulator run takes 25 to 35
+       CPU-minutes).
+   * - R18
+     - The plan wrote Cf's charge as Cs[(B2 - B1) + k X1 - X2].
+     - degrades margin
+     - Cs[(B2 - B1) + k(X1 - X2)], with k from the operating point.
+     - ``noise`` self-check: 1 mV in series with X reads k mV, 1 mV on S reads 0 (rows noise_check_x
+       and noise_check_s).

@@ -84,3 +84,43 @@ Sink replica carrying too much
    The first VBN replica was a 2.1 um finger at 4.75 uA/um, and the half of each sink set by VBN
    carried 300 uA where 190 uA was meant, so CMC had to sit 0.1 V below VBN and the output common mode
    would have moved off VOCM. The sinks now run at 1.2 uA/um and the replica is one sink finger.
+
+Attempts at the rows still missed
+---------------------------------
+
+Each figure below is from ``signoff sim signoff/renda.toml BENCH --corner CORNER`` on the schematic,
+with the OTA as it stood at that attempt.
+
+Stage-one settling (int1_settle, at most 22 ns)
+   #. Boosted OTA with 25 uA boosters and a 160 um input pair, old settling bench: 22.8 ns at ss_cold.
+   #. Boosters at 35 uA in 10 um fingers, 80 um then 40 um input pair: 23.7 ns (old bench) and
+      23.4 ns (new bench) at ss_cold, with 14.8 ns at tt, 16.7 ns at ss_hot and 11.1 ns at ff_hot.
+   #. NMOS boosters back to 25 uA, which lifted their loops from 46 to 66 degrees at ss_cold: 23.5 ns
+      at ss_cold, with 0.30% left at 15 ns and 0.078% at 22 ns.
+
+   The slew segment is 7.3 ns at ss_cold. What follows is an overshoot of about 28% while the folding
+   node of the side with no input current collapses to 0.01 V, then a tail of about 5 ns that follows
+   the output common mode back from 0.68 V. Best figure 23.4 ns. The row stays open.
+
+Thermal noise (noise_snr, at least 80 dB)
+   #. Boosted OTA, 25 uA boosters of which the PMOS ones were dead, 160 um input pair (Cin 212 fF,
+      k 1.39): 77.4 dB at tt, 75.8 dB at ss_hot, 74.5 dB at ff_hot.
+   #. Boosters at 35 uA in 10 um fingers, 80 um input pair (Cin 112 fF, k 1.21): 78.4 dB at tt.
+   #. 40 um input pair (Cin 61 fF, k 1.11): 78.3 dB at tt, 77.0 dB at ss_hot, 75.7 dB at ff_hot.
+      With the NMOS boosters back at 25 uA for their phase margin, ff_hot reads 74.6 dB.
+
+   The input and DAC switch terms read 260 to 300 uV each, about six times kT/Cs, and alone give only
+   76.8 dB at ff_hot. The OTA terms follow the NMOS boosters, whose input noise appears at the folding
+   nodes and reaches the output through the sinks' conductance (noise factor 5.4 at 20 MHz at tt).
+   The way the bench reads the bottom plates with bottom-plate sampling, and a quieter booster, are the
+   next steps. Best figure 75.7 dB at ff_hot.
+
+Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at least 1.2)
+   #. 25 uA boosters: 65 to 85 degrees, but the slowest booster crossed at 0.43 to 0.73 times the main
+      loop, with the PMOS boosters starved by wide single fingers.
+   #. 35 uA boosters in 10 um fingers: NMOS boosters 40 to 53 degrees, crossover ratio 0.89 to 0.97.
+   #. Doubled cascode width inside the NMOS booster, a short mirror and a 40 um input pair: 47 to 49
+      degrees at tt, no better. NMOS boosters back at 25 uA: 66 degrees or more, except the stage-two
+      PMOS booster at 55.9 degrees at ff_hot, and a crossover ratio of 0.80 to 0.84.
+
+   Best figures 55.9 degrees and 0.84. A faster booster needs its second pole moved up first.

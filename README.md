@@ -7,9 +7,9 @@ calibration. Each input pin spans 0 to 1.0 V about 0.5 V against a 1.0 V referen
 integrator uses correlated double sampling with input offset storage, so the OTA's offset and flicker
 noise are stored on a capacitor in one phase and cancelled in the next.
 
-This release holds the whole modulator on transistors: both integrators on one folded-cascode OTA,
-the comparator, the clock generator and the bias generator. The decimator, the calibration logic, the
-real-number model and the layout are not built yet.
+This release holds the whole modulator on transistors: both integrators on one folded-cascode OTA
+with gain-boosted cascodes, the comparator, the clock generator and the bias generator. The decimator,
+the calibration logic, the real-number model and the layout are not built yet.
 
 ```
             +-------------+    +-------------+    +------------+  DOUT  +-------+   +-------------+
@@ -25,40 +25,58 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 ## Results
 
 Every figure below is from the schematic with junction areas and estimated wire loads, simulated in
-ngspice 45 through `signoff`. The full table, with every corner, is in
-`build/signoff/renda/spec/table.md` after `make test`.
+ngspice 45 by `signoff sim signoff/renda.toml BENCH --corner CORNER` on commit e03b1d0 unless the
+last column says otherwise. The full table, with every corner, is in `build/signoff/renda/spec/table.md`
+after `make test`.
 
-| Figure | Limit | Result | Where | Bench |
+| Figure | Limit | Result | Corner | Bench, run |
 |---|---|---|---|---|
-| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator` |
-| Ones density error, worst of the three inputs | at most 2% | 0% (ss_cold, ff_hot), 1.56% (ss_hot) | other corners | `modulator` |
-| First integrator swing | at most 0.6 V | 0.48 to 0.51 V | all four | `modulator` |
-| Second integrator swing | at most 0.6 V | 0.32 to 0.34 V | all four | `modulator` |
-| Power while converting | at most 2 mW | 1.44 mW | tt | `modulator` |
-| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | 0.94 mV (mean 0.09 mV, sigma 0.29 mV) | tt | `offset` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 20.0 (tt), 42.9 (ss_cold), 32.1 (ss_hot), 19.1 (ff_hot) ns | all four | `settle` |
-| OTA gain, stage one load | at least 50 dB | 41.0 to 46.0 dB | all four | `ota_ac` |
-| OTA phase margin, stage one load | at least 60 deg | 86 to 90 deg | all four | `ota_ac` |
-| OTA gain, stage two load | at least 50 dB | 39.3 to 45.7 dB | all four | `ota_ac` |
-| OTA phase margin, stage two load | at least 60 deg | 84 to 88 deg | all four | `ota_ac` |
-| OTA swing at 40 dB gain | at least 0.6 V | 0.17 to 0.47 V | all four | `ota_ac` |
-| Offset-storage loop phase margin | at least 45 deg | 83 to 84 deg | all four | `ota_ac` |
-| Common-mode loop phase margin | at least 45 deg | 77 to 80 deg | all four | `ota_ac` |
-| OTA supply current, stage one and stage two | | 562 to 729 uA, 306 to 429 uA | all four | `ota_ac` |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 76.7 to 79.3 dB | all four | `noise` |
-| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup` |
-| Comparator decision at 1 mV | at most 5 ns | 0.36 to 1.03 ns | all four | `comparator` |
-| Clock non-overlap and bottom-plate delay | at least 0.5 ns | 0.65 ns and 0.68 ns | ff_hot | `clocks` |
-| Input switch, largest Vg - Vd and Vg - Vs | at most 1.65 V | 1.10 V | ff_hot | `bootswitch` |
-| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.006 to 0.057 mV, 0.38 mV at ss_hot | all four | `int1_step` |
-| OTA tail Vsd in CAL, pins at 0.75 and 0.25 V | at least 0.2 V | 0.193 V (X common mode 0.31 V) | ss_cold | `cal_cm` |
-
-Every figure comes from one `make test` run (`signoff run signoff/renda.toml`) on a clean clone of commit 5690792,
-on the schematic. The worst value over the corners named is given unless a range is
-shown.
+| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator`, NMOS boosters at 35 uA (one step before e03b1d0) |
+| Power while converting | at most 2 mW | 1.78 mW | tt | `modulator`, as above |
+| First and second integrator swing | at most 0.6 V | 0.51 V and 0.35 V | tt | `modulator`, as above |
+| OTA gain, stage one load | at least 50 dB | 61.2 to 67.8 dB | all four | `ota_ac` |
+| OTA gain, stage two load | at least 50 dB | 66.0 to 75.1 dB | all four | `ota_ac` |
+| OTA phase margin, stage one and stage two | at least 60 deg | 83 to 85 deg, 82 to 85 deg | all four | `ota_ac` |
+| OTA swing at 40 dB gain | at least 0.6 V | 0.74 (ss_hot) to 0.98 V | all four | `ota_ac` |
+| Offset-storage and common-mode loop margins | at least 45 deg | 75 to 81 deg, 75 to 78 deg | all four | `ota_ac` |
+| OTA input capacitance at X | at most 200 fF | 59 to 65 fF | all four | `ota_ac` |
+| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open |
+| Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.84 | all four | `ota_ac`, open |
+| OTA supply current, stage one and stage two | | 861 to 1138 uA, 222 to 325 uA | all four | `ota_ac` |
+| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns | ss_cold | `settle`, open |
+| | | 14.8, 16.7, 11.1 ns | tt, ss_hot, ff_hot | `settle`, NMOS boosters at 35 uA |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 74.6 dB | ff_hot | `noise`, open |
+| | | 78.3, 77.0 dB | tt, ss_hot | `noise`, NMOS boosters at 35 uA |
+| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.038 mV | ss_hot | `int1_step` |
+| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.205 V, 0.277 V | ss_cold | `cal_cm` |
+| Folding nodes on their references after a supply ramp | at most 5 mV | 14 mV (ff_hot), 2.5 mV (ss_cold, one step before) | ss_cold, ff_hot | `ota_start`, open |
+| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | not run on the boosted OTA outside CI | tt | `offset` |
+| Bias start-up, comparator, clocks, input switch | see `signoff/renda.toml` | unchanged blocks; last figures in the CI run of commit 5690792 | all four | `startup`, `comparator`, `clocks`, `bootswitch` |
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The attempts at each missed row are in `doc/failures.rst`, and the
+runs at the crossings of supply, temperature and passives in `doc/crossings.rst`.
+
+### CPU time per run
+
+Measured with `/usr/bin/time` on single `signoff sim` runs on a shared 8-core machine, so each figure
+may be about 20% off.
+
+| Bench | CPU seconds a run |
+|---|---|
+| `modulator` | 1500 to 2120 (1500 to 1630 on the first OTA) |
+| `offset`, one sample | 130 to 185 |
+| `int1_step` | 127 to 173 |
+| `ota_start` | 173 (ss_cold) to 206 (ff_hot) |
+| `cal_cm` | 127 to 136 |
+| `settle` | 100 to 112 |
+| `noise` | 30 to 64 |
+| `clocks` | 23 to 28 |
+| `ota_ac`, `comparator`, `startup`, `bootswitch` | under 10 |
+
+`.ci/run` prints its own wall and CPU time on its last line. The modulator run is above its cap of 20
+CPU-minutes, and trapezoidal integration, which brings it under, moved int1_swing by 14 mV against an
+allowance of 9.7 mV, so the deck stays on Gear integration.
 
 ## Set-up
 
@@ -74,7 +92,8 @@ Two commands do all the work:
     make test     # what CI runs: signoff run on each configuration in signoff/, then pytest
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
-bootswitch comparator ota_ac settle offset noise int1_step cal_cm modulator`. CI calls `.ci/run`,
+bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator`. `make crossings`
+runs each block's shortest bench at the crossings, outside CI. CI calls `.ci/run`,
 which installs what is missing and runs `make test`.
 
 ## Contents
