@@ -113,7 +113,7 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - blocks int1_settle
      - Boosted OTA, 380 uA tail, VBN, VBP and both booster references decoupled with 2 pF.
      - ``settle`` at every corner, printing slew and linear segments, the error at 15 and 22 ns and
-       VBN's excursion: 11.1 to 16.7 ns at tt, ss_hot and ff_hot, 23.5 ns at ss_cold (still missed).
+       VBN's excursion: 10.6 to 17.9 ns at tt, ss_hot and ff_hot, 23.5 ns at ss_cold (still missed).
    * - R12
      - x1 swung 0.48 to 0.51 V while the OTA kept 40 dB only over 0.17 to 0.47 V.
      - blocks model_sndr, makes the density rows invalid evidence

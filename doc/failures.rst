@@ -113,7 +113,8 @@ Thermal noise (noise_snr, at least 80 dB)
    76.8 dB at ff_hot. The OTA terms follow the NMOS boosters, whose input noise appears at the folding
    nodes and reaches the output through the sinks' conductance (noise factor 5.4 at 20 MHz at tt).
    The way the bench reads the bottom plates with bottom-plate sampling, and a quieter booster, are the
-   next steps. Best figure 75.7 dB at ff_hot.
+   next steps. Best figure 75.7 dB at ff_hot. The clean-clone CI run of e03b1d0 reads 77.3, 79.8, 75.6
+   and 74.6 dB at tt, ss_cold, ss_hot and ff_hot.
 
 Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at least 1.2)
    #. 25 uA boosters: 65 to 85 degrees, but the slowest booster crossed at 0.43 to 0.73 times the main

@@ -43,15 +43,14 @@ after `make test`.
 | Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open |
 | Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.84 | all four | `ota_ac`, open |
 | OTA supply current, stage one and stage two | | 861 to 1138 uA, 222 to 325 uA | all four | `ota_ac` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns | ss_cold | `settle`, open |
-| | | 14.8, 16.7, 11.1 ns | tt, ss_hot, ff_hot | `settle`, NMOS boosters at 35 uA |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 74.6 dB | ff_hot | `noise`, open |
-| | | 78.3, 77.0 dB | tt, ss_hot | `noise`, NMOS boosters at 35 uA |
+| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns (ss_cold, open), 11.6, 17.9, 10.6 ns | ss_cold, tt, ss_hot, ff_hot | `settle`, clean-clone CI run of e03b1d0 |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 77.3, 79.8, 75.6, 74.6 dB (open) | tt, ss_cold, ss_hot, ff_hot | `noise`, clean-clone CI run of e03b1d0 |
 | X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.038 mV | ss_hot | `int1_step` |
 | OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.205 V, 0.277 V | ss_cold | `cal_cm` |
 | Folding nodes on their references after a supply ramp | at most 5 mV | 14 mV (ff_hot), 2.5 mV (ss_cold, one step before) | ss_cold, ff_hot | `ota_start`, open |
-| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | not run on the boosted OTA outside CI | tt | `offset` |
-| Bias start-up, comparator, clocks, input switch | see `signoff/renda.toml` | unchanged blocks; last figures in the CI run of commit 5690792 | all four | `startup`, `comparator`, `clocks`, `bootswitch` |
+| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | 0.87 mV (mean 0.04 mV, sigma 0.27 mV, from the 30 run logs); stretch 0.5 mV missed | tt | `offset`, clean-clone CI run of e03b1d0 |
+| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup`, clean-clone CI run of e03b1d0 |
+| Comparator, clocks, input switch | see `signoff/renda.toml` | unchanged blocks; last figures in the CI run of commit 5690792 | all four | `comparator`, `clocks`, `bootswitch` |
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. The attempts at each missed row are in `doc/failures.rst`, and the
