@@ -73,6 +73,21 @@ may be about 20% off.
 | `clocks` | 23 to 28 |
 | `ota_ac`, `comparator`, `startup`, `bootswitch` | under 10 |
 
+Each shortened bench was compared with its earlier setting on the first transistor cut (the OTA of
+commit a0e1d47), and a setting was kept only where no figure moved by more than a tenth of its
+margin:
+
+| Bench | Setting kept | Figure, corner: before, after |
+|---|---|---|
+| `settle` | 20 ps step from 2 ns before to 50 ns after P2 starts, 1 reset and 8 lead-in clocks, trapezoidal | settle_ns, tt: 20.015, 20.029 ns; ss_cold: 42.864, 42.949 ns |
+| `offset` | 2 reset clocks, trapezoidal, 0.5 ns step | offset_mv, tt: 0.0394, 0.0383; seed 1: -0.2345, -0.2374; seed 2: -0.0439, -0.0445 mV |
+| `int1_step` | trapezoidal, 0.5 ns step | x_error_mv, ss_cold: 0.05708, 0.05630 mV; p1_out_mv, ss_cold: 0.1666, 0.164 mV |
+| `cal_cm` | trapezoidal, 0.5 ns step, 2 read clocks | ss_cold: x_cm_v 0.30807, 0.30810 V; tail_vsd_v 0.19272, 0.19269 V |
+| `clocks` | 20 ps step over the ninth clock only | nonoverlap_ns and delay_ns, tt and ff_hot: under 0.1 ps |
+
+Shorter lead-ins for `offset`, `int1_step` and `cal_cm` moved their figures by more than that and were
+not kept.
+
 `.ci/run` prints its own wall and CPU time on its last line. The modulator run is above its cap of 20
 CPU-minutes, and trapezoidal integration, which brings it under, moved int1_swing by 14 mV against an
 allowance of 9.7 mV, so the deck stays on Gear integration.
