@@ -31,9 +31,10 @@ after `make test`.
 
 | Figure | Limit | Result | Corner | Bench, run |
 |---|---|---|---|---|
-| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator`, NMOS boosters at 35 uA (one step before e03b1d0) |
-| Power while converting | at most 2 mW | 1.78 mW | tt | `modulator`, as above |
-| First and second integrator swing | at most 0.6 V | 0.51 V and 0.35 V | tt | `modulator`, as above |
+| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator`, clean-clone CI run of e03b1d0 |
+| Ones density error, worst of the three inputs | at most 2% | 0.78% (ss_cold), 0% (ss_hot, two inputs read so far) | ss_cold, ss_hot | `modulator`, as above; ff_hot was still running |
+| Power while converting | at most 2 mW | 1.77 mW | tt | `modulator`, as above |
+| First and second integrator swing | at most 0.6 V | 0.51 V and 0.36 V | tt, ss_cold, ss_hot | `modulator`, as above |
 | OTA gain, stage one load | at least 50 dB | 61.2 to 67.8 dB | all four | `ota_ac` |
 | OTA gain, stage two load | at least 50 dB | 66.0 to 75.1 dB | all four | `ota_ac` |
 | OTA phase margin, stage one and stage two | at least 60 deg | 83 to 85 deg, 82 to 85 deg | all four | `ota_ac` |
