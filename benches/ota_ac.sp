@@ -161,7 +161,9 @@ lg5n c5fn 0 1e12
 
 * BOOSTER LOOPS, EACH BROKEN AT ONE BOOSTER OUTPUT
 * The OTA is built here from its own bias, main and booster subcircuits, so that the loop of one
-* booster on side 1 can be opened at the cascode gate; the rest is the integrate-phase load.
+* booster on side 1 can be opened at the cascode gate. Each copy's main loop is closed by the clamped
+* 0.5 V/V source that sets X, with Cf and the wire load on the outputs, not by the whole integrator
+* network, so these margins approximate the booster loops in the integrators.
 xbk1 ir7 k1vbp k1vbpc k1vbnc k1vbn k1vrn k1vrp vdd7 0 ota_bias
 xmk1 k1xn k1xp k1op k1on k1cmc k1vbn k1vbp k1gn1 k1gn2 k1gp1 k1gp2 k1fn k1fp k1tn k1tp vdd7 0 ota_main
 xn1k1 k1fn k1vrn k1bo k1vbp k1vbn k1vbnc vdd7 0 ota_boostn
