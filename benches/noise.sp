@@ -94,7 +94,9 @@ er2 r2 0 vol='cf(v(xb.bn), v(xb.sn), v(xb.xn)) - cf(v(xb.bp), v(xb.sp), v(xb.xp)
 * OTA ALONE
 * Inputs held at AC and bias noiseless, so that all of its output noise is the OTA's own.
 iro vdd ib1o 20u
-xo oxn oxp o1p o1n vocm off on on off off ib1o vdd 0 ota
+xo oxn oxp o1p o1n vocm off on on off off ib1o orbp orbn vdd 0 ota
+xrop vdd orbp 0 rppd w=0.5u l=27u
+xron orbn 0 0 rppd w=0.5u l=27u
 elo1 elo1 0 vol='v(xo.vbn)+5*((v(o1p)+v(o1n))/2-v(vocm))'
 llo1 elo1 xo.cmc 1e12
 exo1 exo1 0 vol='v(vcmi)+0.5*(v(o1p)-v(o1n))'

@@ -19,7 +19,9 @@ vof off 0 0
 * INT1, INTEGRATE PHASE (P2), DIFFERENTIAL LOOP
 vdd1 vdd1 0 {vdd}
 ir1 vdd1 ir1 20u
-xo1 a1xn a1xp a1op a1on a1cmc a1vbn ir1 vdd1 0 ota_core
+xo1 a1xn a1xp a1op a1on a1cmc a1vbn ir1 o1rbp o1rbn vdd1 0 ota_core
+xro1p vdd1 o1rbp 0 rppd w=0.5u l=27u
+xro1n o1rbn 0 0 rppd w=0.5u l=27u
 xc1 a1op a1on a1cmc vocm a1vbn off on on off off vdd 0 ota_cmfb
 via1p a1xp a1yp dc 0 ac 0.5
 via1n a1xn a1yn dc 0 ac -0.5
@@ -57,7 +59,9 @@ xw1n a1on 0 cap_cmim w=3.7u l=3.7u
 * INT1, OFFSET-STORAGE PHASE (P1), DIFFERENTIAL LOOP
 vdd3 vdd3 0 {vdd}
 ir3 vdd3 ir3 20u
-xo3 a3xn a3xp a3op a3on a3cmc a3vbn ir3 vdd3 0 ota_core
+xo3 a3xn a3xp a3op a3on a3cmc a3vbn ir3 o3rbp o3rbn vdd3 0 ota_core
+xro3p vdd3 o3rbp 0 rppd w=0.5u l=27u
+xro3n o3rbn 0 0 rppd w=0.5u l=27u
 xc3 a3op a3on a3cmc vocm a3vbn on off off on off vdd 0 ota_cmfb
 via3p a3xp a3yp dc 0 ac 0.5
 via3n a3xn a3yn dc 0 ac -0.5
@@ -97,7 +101,9 @@ xw3n a3on 0 cap_cmim w=3.7u l=3.7u
 * INT2, INTEGRATE PHASE (P2), DIFFERENTIAL LOOP
 vdd2 vdd2 0 {vdd}
 ir2 vdd2 ir2 5u
-xo2 a2xn a2xp a2op a2on a2cmc a2vbn ir2 vdd2 0 ota_core rref=108u
+xo2 a2xn a2xp a2op a2on a2cmc a2vbn ir2 o2rbp o2rbn vdd2 0 ota_core
+xro2p vdd2 o2rbp 0 rppd w=0.5u l=108u
+xro2n o2rbn 0 0 rppd w=0.5u l=108u
 xc2 a2op a2on a2cmc vocm a2vbn off on on off off vdd 0 ota_cmfb
 via2p a2xp a2yp dc 0 ac 0.5
 via2n a2xn a2yn dc 0 ac -0.5
@@ -128,7 +134,9 @@ xw2n a2on 0 cap_cmim w=3.7u l=3.7u
 * Each copy is the differential one above with its input pair held at VCMI and the CMC node opened.
 vdd4 vdd4 0 {vdd}
 ir4 vdd4 ir4 20u
-xo4 vcmi vcmi c4op c4on c4x c4vbn ir4 vdd4 0 ota_core
+xo4 vcmi vcmi c4op c4on c4x c4vbn ir4 o4rbp o4rbn vdd4 0 ota_core
+xro4p vdd4 o4rbp 0 rppd w=0.5u l=27u
+xro4n o4rbn 0 0 rppd w=0.5u l=27u
 xc4 c4op c4on c4y vocm c4vbn off on on off off vdd 0 ota_cmfb
 vic4 c4x c4y dc 0 ac 1
 iic4 0 c4x dc 0 ac 0
@@ -145,7 +153,9 @@ xt4n c4on 0 cap_cmim w=11.5u l=11.5u
 
 vdd5 vdd5 0 {vdd}
 ir5 vdd5 ir5 5u
-xo5 vcmi vcmi c5op c5on c5x c5vbn ir5 vdd5 0 ota_core rref=108u
+xo5 vcmi vcmi c5op c5on c5x c5vbn ir5 o5rbp o5rbn vdd5 0 ota_core
+xro5p vdd5 o5rbp 0 rppd w=0.5u l=108u
+xro5n o5rbn 0 0 rppd w=0.5u l=108u
 xc5 c5op c5on c5y vocm c5vbn off on on off off vdd 0 ota_cmfb
 vic5 c5x c5y dc 0 ac 1
 iic5 0 c5x dc 0 ac 0
@@ -164,7 +174,9 @@ lg5n c5fn 0 1e12
 * booster on side 1 can be opened at the cascode gate. Each copy's main loop is closed by the clamped
 * 0.5 V/V source that sets X, with Cf and the wire load on the outputs, not by the whole integrator
 * network, so these margins approximate the booster loops in the integrators.
-xbk1 ir7 k1vbp k1vbpc k1vbnc k1vbn k1vrn k1vrp vdd7 0 ota_bias
+xbk1 ir7 k1vbp k1vbpc k1vbnc k1vbn k1vrn k1vrp bk1rbp bk1rbn vdd7 0 ota_bias
+xrbk1p vdd7 bk1rbp 0 rppd w=0.5u l=27u
+xrbk1n bk1rbn 0 0 rppd w=0.5u l=27u
 xmk1 k1xn k1xp k1op k1on k1cmc k1vbn k1vbp k1gn1 k1gn2 k1gp1 k1gp2 k1fn k1fp k1tn k1tp vdd7 0 ota_main
 xn1k1 k1fn k1vrn k1bo k1vbp k1vbn k1vbnc vdd7 0 ota_boostn
 xn2k1 k1fp k1vrn k1gn2 k1vbp k1vbn k1vbnc vdd7 0 ota_boostn
@@ -184,7 +196,9 @@ xcfk1n k1xn k1on cap_cmim w=57.6u l=57.6u
 xwk1p k1op 0 cap_cmim w=3.7u l=3.7u
 xwk1n k1on 0 cap_cmim w=3.7u l=3.7u
 
-xbk2 ir8 k2vbp k2vbpc k2vbnc k2vbn k2vrn k2vrp vdd8 0 ota_bias
+xbk2 ir8 k2vbp k2vbpc k2vbnc k2vbn k2vrn k2vrp bk2rbp bk2rbn vdd8 0 ota_bias
+xrbk2p vdd8 bk2rbp 0 rppd w=0.5u l=27u
+xrbk2n bk2rbn 0 0 rppd w=0.5u l=27u
 xmk2 k2xn k2xp k2op k2on k2cmc k2vbn k2vbp k2gn1 k2gn2 k2gp1 k2gp2 k2fn k2fp k2tn k2tp vdd8 0 ota_main
 xn1k2 k2fn k2vrn k2gn1 k2vbp k2vbn k2vbnc vdd8 0 ota_boostn
 xn2k2 k2fp k2vrn k2gn2 k2vbp k2vbn k2vbnc vdd8 0 ota_boostn
@@ -204,7 +218,9 @@ xcfk2n k2xn k2on cap_cmim w=57.6u l=57.6u
 xwk2p k2op 0 cap_cmim w=3.7u l=3.7u
 xwk2n k2on 0 cap_cmim w=3.7u l=3.7u
 
-xbk3 ir9 k3vbp k3vbpc k3vbnc k3vbn k3vrn k3vrp vdd9 0 ota_bias rref=108u
+xbk3 ir9 k3vbp k3vbpc k3vbnc k3vbn k3vrn k3vrp bk3rbp bk3rbn vdd9 0 ota_bias
+xrbk3p vdd9 bk3rbp 0 rppd w=0.5u l=108u
+xrbk3n bk3rbn 0 0 rppd w=0.5u l=108u
 xmk3 k3xn k3xp k3op k3on k3cmc k3vbn k3vbp k3gn1 k3gn2 k3gp1 k3gp2 k3fn k3fp k3tn k3tp vdd9 0 ota_main
 xn1k3 k3fn k3vrn k3bo k3vbp k3vbn k3vbnc vdd9 0 ota_boostn
 xn2k3 k3fp k3vrn k3gn2 k3vbp k3vbn k3vbnc vdd9 0 ota_boostn
@@ -226,7 +242,9 @@ xcmpk3n 0 k3on 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwk3p k3op 0 cap_cmim w=3.7u l=3.7u
 xwk3n k3on 0 cap_cmim w=3.7u l=3.7u
 
-xbk4 ir10 k4vbp k4vbpc k4vbnc k4vbn k4vrn k4vrp vdd10 0 ota_bias rref=108u
+xbk4 ir10 k4vbp k4vbpc k4vbnc k4vbn k4vrn k4vrp bk4rbp bk4rbn vdd10 0 ota_bias
+xrbk4p vdd10 bk4rbp 0 rppd w=0.5u l=108u
+xrbk4n bk4rbn 0 0 rppd w=0.5u l=108u
 xmk4 k4xn k4xp k4op k4on k4cmc k4vbn k4vbp k4gn1 k4gn2 k4gp1 k4gp2 k4fn k4fp k4tn k4tp vdd10 0 ota_main
 xn1k4 k4fn k4vrn k4gn1 k4vbp k4vbn k4vbnc vdd10 0 ota_boostn
 xn2k4 k4fp k4vrn k4gn2 k4vbp k4vbn k4vbnc vdd10 0 ota_boostn
@@ -252,7 +270,9 @@ xwk4n k4on 0 cap_cmim w=3.7u l=3.7u
 vdd6 vdd6 0 {vdd}
 ir6 vdd6 ir6 20u
 vt vt 0 0
-xo6 s6p s6n s6op s6on s6cmc s6vbn ir6 vdd6 0 ota_core
+xo6 s6p s6n s6op s6on s6cmc s6vbn ir6 o6rbp o6rbn vdd6 0 ota_core
+xro6p vdd6 o6rbp 0 rppd w=0.5u l=27u
+xro6n o6rbn 0 0 rppd w=0.5u l=27u
 es6c s6cmc 0 vol='min(max(v(s6vbn)+10*((v(s6op)+v(s6on))/2-0.5*{vdd}), 0), {vdd})'
 es6p s6p 0 vol='min(max(0.30+10*(v(vt)-v(s6op)+v(s6on)), 0), 0.6)'
 es6n s6n 0 vol='min(max(0.30-10*(v(vt)-v(s6op)+v(s6on)), 0), 0.6)'

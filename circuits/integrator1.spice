@@ -2,7 +2,9 @@
 
 * OTA
 * Side P (Cs on INP) feeds the OTA's inverting input, so OUTP integrates INP - VDAC.
-Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF VDD VSS ota
+Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF RBP RBN VDD VSS ota
+XRBP VDD RBP VSS rppd w=0.5u l=27u $ 0.12 V top-source Vsd at IREF/2
+XRBN RBN VSS VSS rppd w=0.5u l=27u $ 0.12 V sink Vds
 
 * SWITCH CONTROL
 Xicb CAL CALB VDD VSS integrator1_inv

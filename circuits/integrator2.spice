@@ -2,7 +2,9 @@
 
 * OTA
 * Side P feeds the OTA's inverting input, so OUTP integrates INP.
-Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF VDD VSS ota rref=108u $ IREF of 5 uA, a quarter of stage one's
+Xota XN XP OUTP OUTN VOCM P1 P1B P2 P2B RST IREF RBP RBN VDD VSS ota
+XRBP VDD RBP VSS rppd w=0.5u l=108u $ 0.12 V top-source Vsd at IREF/2 of 5 uA
+XRBN RBN VSS VSS rppd w=0.5u l=108u $ 0.12 V sink Vds
 
 * SWITCH CONTROL
 * EVEN changes in P1, while every ping-pong switch is open.

@@ -1,7 +1,8 @@
-* RREF is the length of the two rppd references. They carry IREF/2, so a stage run at a quarter of
-* the current needs four times the length to keep the sinks and top sources at 0.12 V.
-.subckt ota INP INN OUTP OUTN VOCM P1 P1B P2 P2B RST IREF VDD VSS params: rref=27u
-Xcore INP INN OUTP OUTN CMC VBN IREF VDD VSS ota_core rref={rref}
+* RBP and RBN take the two bias references, an rppd from VDD and one to VSS, placed with each
+* integrator. They carry IREF/2, so a stage run at a quarter of the current uses four times the
+* length to keep the sinks and top sources at 0.12 V, and one drawn OTA serves both stages.
+.subckt ota INP INN OUTP OUTN VOCM P1 P1B P2 P2B RST IREF RBP RBN VDD VSS
+Xcore INP INN OUTP OUTN CMC VBN IREF RBP RBN VDD VSS ota_core
 Xcmfb OUTP OUTN CMC VOCM VBN P1 P1B P2 P2B RST VDD VSS ota_cmfb
 .ends ota
 
@@ -10,8 +11,8 @@ Xcmfb OUTP OUTN CMC VOCM VBN P1 P1B P2 P2B RST VDD VSS ota_cmfb
 * 1.2 uA/um (L 0.5 um), so both stay saturated at 0.12 V at ss_hot. Every cascode runs at its main
 * cascode's density (L 0.13 um). Mirrors share a finger width of about 10 um, because the kit's
 * models give a single wide finger far less current per um than the same width in narrow fingers.
-.subckt ota_core INP INN OUTP OUTN CMC VBN IREF VDD VSS params: rref=27u
-Xbias IREF VBP VBPC VBNC VBN VRN VRP VDD VSS ota_bias rref={rref}
+.subckt ota_core INP INN OUTP OUTN CMC VBN IREF RBP RBN VDD VSS
+Xbias IREF VBP VBPC VBNC VBN VRN VRP RBP RBN VDD VSS ota_bias
 Xmain INP INN OUTP OUTN CMC VBN VBP GN1 GN2 GP1 GP2 FN FP TN TP VDD VSS ota_main
 XBN1 FN VRN GN1 VBP VBN VBNC VDD VSS ota_boostn
 XBN2 FP VRN GN2 VBP VBN VBNC VDD VSS ota_boostn
@@ -19,12 +20,11 @@ XBP1 TN VRP GP1 VBP VBN VBPC VDD VSS ota_boostp
 XBP2 TP VRP GP2 VBP VBN VBPC VDD VSS ota_boostp
 .ends ota_core
 
-.subckt ota_bias IREF VBP VBPC VBNC VBN VRN VRP VDD VSS params: rref=27u
+.subckt ota_bias IREF VBP VBPC VBNC VBN VRN VRP RBP RBN VDD VSS
 XMR IREF IREF VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ IREF diode
 XMB1 VBP IREF VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into VBP
 XMB4 VBPC IREF VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRBP VDD BPA VSS rppd w=0.5u l={rref} $ 0.12 V, the top-source Vsd
-XMB5 BPA VBPC VBPC VDD sg13_lv_pmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ PMOS cascode density
+XMB5 RBP VBPC VBPC VDD sg13_lv_pmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ PMOS cascode density
 
 * MB2 and MB3 are a wide-swing replica of a top source and its cascode, so VRP sits exactly where
 * the boosters must hold the top sources' drains for them to copy MB2. MB7 and MB7C do the same
@@ -32,8 +32,7 @@ XMB5 BPA VBPC VBPC VDD sg13_lv_pmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u p
 XMB2 VRP VBP VDD VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMB3 VBP VBPC VRP VDD sg13_lv_pmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u pd=17.48u
 XMB8 VBNC VBP VDD VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMB9 VBNC VBNC BNA VSS sg13_lv_nmos w=4.2u l=0.13u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ NMOS cascode density
-XRBN BNA VSS VSS rppd w=0.5u l={rref} $ 0.12 V, the sink Vds
+XMB9 VBNC VBNC RBN VSS sg13_lv_nmos w=4.2u l=0.13u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ NMOS cascode density
 XMB6 VBN VBP VDD VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 13 uA at Vsd 0.8 V, as the tail runs high
 XMB7C VBN VBNC VRN VSS sg13_lv_nmos w=4.2u l=0.13u as=1.43p ad=1.43p ps=9.08u pd=9.08u
 XMB7 VRN VBN VSS VSS sg13_lv_nmos w=10.7u l=0.5u as=3.64p ad=3.64p ps=22.08u pd=22.08u $ one sink finger
