@@ -125,3 +125,24 @@ Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at le
       PMOS booster at 55.9 degrees at ff_hot, and a crossover ratio of 0.80 to 0.84.
 
    Best figures 55.9 degrees and 0.84. A faster booster needs its second pole moved up first.
+
+Folding nodes off their references (booster_hold, at most 5 mV)
+   The error at ff_hot is static, not a slow start. A copy of the ``ota_start`` run at ff_hot that
+   prints the errors from 0.9 us to 1.2 us reads FN and FP 8.4 to 8.9 mV above VRN and TN and TP 13.6
+   to 15.1 mV below VRP over the whole window. Each booster's output sits about 0.4 V (NMOS booster,
+   0.47 V against 0.86 V) and 0.55 V (PMOS booster) away from its mirror's diode side, and its
+   short-channel devices turn that difference into a systematic offset of the booster. At ss_cold the
+   two sides nearly agree, which is why it reads 2.5 mV there. Each attempt below was run on a copy of
+   the ``ota_start`` netlist at ff_hot (NMOS-booster error, PMOS-booster error).
+
+   #. Cascoded mirror loads in both boosters, the PMOS ones at VBPC and the NMOS ones at VBNC:
+      7.7 and 7.1 mV.
+   #. Also 0.26 um input pair in the NMOS booster and 0.26 um folding cascodes in the PMOS booster:
+      6.6 and 3.8 mV. Longer folding cascodes in the NMOS booster raised its folding node to 0.22 to
+      0.33 V and gave 6.0 to 9.4 mV.
+   #. Also 0.26 um load cascodes in the NMOS booster: 5.1 and 3.8 mV. ``ota_ac`` on this OTA read
+      booster phase margins of 54.6 to 58.7 degrees at tt and 55.7 degrees at ss_cold, where the OTA as
+      built has 60.3 and 65.8, and its swing search found no crossing at ff_hot.
+
+   The change was not kept, because it gives up a met booster margin for a static error at the folding nodes.
+   Best figure 5.1 mV at ff_hot on the attempt, 14 mV on the OTA as built.
