@@ -154,14 +154,6 @@ XMrfp FP RST VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMrfn FN RST VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMron OUTP RST OUTN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrop OUTP RSTB OUTN VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-
-* WIRE LOADS
-XCwbp BP VSS cap_cmim w=3.7u l=3.7u $ 20 fF, input route to the array
-XCwbn BN VSS cap_cmim w=3.7u l=3.7u
-XCwsp SP VSS cap_cmim w=2.6u l=2.6u $ 10 fF
-XCwsn SN VSS cap_cmim w=2.6u l=2.6u
-XCwop OUTP VSS cap_cmim w=3.7u l=3.7u
-XCwon OUTN VSS cap_cmim w=3.7u l=3.7u
 .ends integrator1
 
 .subckt integrator1_inv A Y VDD VSS

@@ -144,5 +144,5 @@ Folding nodes off their references (booster_hold, at most 5 mV)
       booster phase margins of 54.6 to 58.7 degrees at tt and 55.7 degrees at ss_cold, where the OTA as
       built has 60.3 and 65.8, and its swing search found no crossing at ff_hot.
 
-   The change was not kept, because it gives up a met booster margin for a static error at the folding nodes.
-   Best figure 5.1 mV at ff_hot on the attempt, 14 mV on the OTA as built.
+   The change was not kept, because it gives up a met booster margin for a static error at the
+   folding nodes. Best figure 5.1 mV at ff_hot on the attempt, 14 mV on the OTA as built.
