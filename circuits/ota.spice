@@ -122,20 +122,20 @@ XCCN OUTN CMC cap_cmim w=11.5u l=11.5u
 XMpre CMC RST VBN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * REFRESH, POSITIVE SIDE
-XCRP RAP RBP cap_cmim w=8.1u l=8.1u $ 0.1 pF, a quarter of the CM error per clock
+XCRP RAP RFP cap_cmim w=8.1u l=8.1u $ 0.1 pF, a quarter of the CM error per clock
 XMRA1P RAP P1 VOCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L 0.5 um TG passes mid-rail at ss_cold
 XMRA2P RAP P1B VOCM VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRB1P RBP P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ near 0.4 V, NMOS alone
+XMRB1P RFP P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ near 0.4 V, NMOS alone
 XMRA3P RAP P2 OUTP VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA4P RAP P2B OUTP VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRB2P RBP P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRB2P RFP P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * REFRESH, NEGATIVE SIDE
-XCRN RAN RBN cap_cmim w=8.1u l=8.1u
+XCRN RAN RFN cap_cmim w=8.1u l=8.1u
 XMRA1N RAN P1 VOCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA2N RAN P1B VOCM VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRB1N RBN P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRB1N RFN P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA3N RAN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA4N RAN P2B OUTN VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRB2N RBN P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRB2N RFN P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_cmfb
