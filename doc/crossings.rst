@@ -159,40 +159,19 @@ common-mode loop in ``pm_cmfb_deg``).
 Design under test
 -----------------
 
-``make crossings`` ran once, from 13:25:17 to 13:55:51 UTC on 2026-12-23, on commit a0e1d47 with
-uncommitted edits to ``circuits/ota.spice`` and ``circuits/integrator1.spice`` in the work tree.
-The OTA was being redesigned during the run, and each run's deck holds the netlist it simulated, so
-we compared every deck with the file as it stood.
-
-- The ``ota_ac`` runs (13:25:17 to 13:34:40) simulated ``circuits/ota.spice`` as written at
-  13:19:13 (git blob 11bc536). Its first comment lines read "Folded cascode, PMOS input, with
-  gain-boosted cascodes. Currents below are for IREF = 20 uA and scale with it. Every PMOS source
-  at VBP runs at 2.5 uA/um (L 0.5 um), every NMOS sink at VBN at 4.75 uA/um (L 0.5 um), every
-  cascode at its main cascode's density (L 0.13 um)."
-- The ``int1_step`` runs (13:34:40 to 13:52:09) simulated ``circuits/ota.spice`` as written at
-  13:33:07 (git blob 82a0bdf). Its first comment lines read "Folded cascode, PMOS input, with
-  gain-boosted cascodes. Currents below are for IREF = 20 uA and scale with it. Every PMOS source
-  at VBP runs at 0.8 uA/um (L 0.3 um) and every NMOS sink at VBN at 1.5 uA/um (L 0.5 um), so both
-  stay saturated at 0.12 V at ss_hot. Every cascode runs at its main cascode's density (L 0.13 um)."
-  They also simulated ``circuits/integrator1.spice`` as written at 13:25:12 (git blob 61b8e1b), with
-  stage one's capacitors at 5, 25, 6 and 6 units of 0.2 pF for Cs, Cf, Coff and Cls.
-- biasgen, bootswitch, clockgen, comparator and all six benches were as in a0e1d47.
-
-The two OTA versions differ, so the ``ota_ac`` and ``int1_step`` figures below do not describe
-the same OTA. Neither is the final design, and the target will be run again on it.
-
-The OTA of commit e03b1d0 (boosters in 10 um fingers, 40 um input pair, clamped controlled sources
-in ``ota_ac``) has not been through the crossings yet. The failed operating points of ``ota_ac``
-below came from the unclamped sources of that bench, since fixed, so the crossings are not closed.
+The ``ota_ac`` and ``int1_step`` runs were made from 20:45 to 20:51 UTC on 2026-12-23, on commit
+3cad5aa with a clean ``circuits/`` folder, so they simulate the boosted OTA (boosters in 10 um
+fingers, 40 um input pair) with stage one's capacitors at 5, 25, 6 and 6 units of 0.2 pF. The
+``startup`` and ``clocks`` runs were made from 20:54 to 20:56 UTC on the same circuits, because the
+bias generator's IB2 and the clocks bench have changed since the first crossings. The comparator and
+the bootstrapped switch have not changed since commit a0e1d47, and their lines below are from the
+``make crossings`` run of 13:25 to 13:55 UTC on that commit.
 
 Results
 -------
 
 Each line is one run of ``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER``, on
-the schematic. ``make crossings`` makes these runs, with the corners of one bench in one call on
-two cores. signoff judged every row except those of ``ota_ac``, which it reported as not measured
-because three of the five runs gave no value. The two ``ota_ac`` lines with figures are compared
-with the row limits by hand.
+the schematic, with the corners of one bench in one call on two cores. signoff judged every row.
 
 .. list-table::
    :header-rows: 1
@@ -205,55 +184,64 @@ with the row limits by hand.
      - Result
    * - ota
      - ``signoff sim signoff/crossings/crossings.toml ota_ac --corner ss_cold``
-     - none, no operating point
-     - gain_int1_db and gain_int2_db at least 50 dB, pm_int1_deg and pm_int2_deg at least 60 deg,
-       pm_cds_deg and pm_cmfb_deg at least 45 deg, swing_v at least 0.6 V
-     - fails
+     - gain_int1_db 67.77, gain_int2_db 75.14, pm_int1_deg 83.1, pm_int2_deg 82.5,
+       pm_cds_deg 74.8, pm_cmfb_deg 75.2, swing_v 0.781, pm_boost_deg 65.8,
+       boost_ugf_ratio 0.842, cin_ff 61.0
+     - gains at least 50 dB, pm_int1_deg and pm_int2_deg at least 60 deg, pm_cds_deg and
+       pm_cmfb_deg at least 45 deg, swing_v at least 0.6 V, pm_boost_deg at least 60 deg,
+       boost_ugf_ratio at least 1.2, cin_ff at most 200 fF
+     - misses booster_crossover
    * - ota
      - ``signoff sim signoff/crossings/crossings.toml ota_ac --corner ff_hot_low``
-     - gain_int1_db 54.97, gain_int2_db 49.17, pm_int1_deg 82.6, pm_int2_deg 91.9, pm_cds_deg
-       76.1, pm_cmfb_deg 83.1, swing_v 0.657
+     - gain_int1_db 58.73, gain_int2_db 62.90, pm_int1_deg 85.1, pm_int2_deg 86.3,
+       pm_cds_deg 81.4, pm_cmfb_deg 77.8, swing_v 0.745, pm_boost_deg 63.4,
+       boost_ugf_ratio 0.775, cin_ff 64.8
      - as above
-     - misses ota2_gain
+     - misses booster_crossover
    * - ota
      - ``signoff sim signoff/crossings/crossings.toml ota_ac --corner ff_cold_high``
-     - gain_int1_db 69.85, gain_int2_db 63.72, pm_int1_deg 79.4, pm_int2_deg 84.3, pm_cds_deg
-       75.2, pm_cmfb_deg 83.9, swing_v 0.970
+     - gain_int1_db 70.79, gain_int2_db 76.13, pm_int1_deg 82.9, pm_int2_deg 78.9,
+       pm_cds_deg 80.9, pm_cmfb_deg 74.8, swing_v 0.994, pm_boost_deg 53.9,
+       boost_ugf_ratio 0.837, cin_ff 67.4
      - as above
-     - met
+     - misses booster_crossover and booster_phase_margin
    * - ota
      - ``signoff sim signoff/crossings/crossings.toml ota_ac --corner ss_bcs_hot_low``
-     - none, no operating point
+     - gain_int1_db 58.31, gain_int2_db 66.08, pm_int1_deg 84.8, pm_int2_deg 85.2,
+       pm_cds_deg 79.5, pm_cmfb_deg 76.5, swing_v 0.761, pm_boost_deg 65.4,
+       boost_ugf_ratio 0.810, cin_ff 60.0
      - as above
-     - fails
+     - misses booster_crossover
    * - ota
      - ``signoff sim signoff/crossings/crossings.toml ota_ac --corner ff_wcs_hot_low``
-     - none, no operating point
+     - gain_int1_db 60.97, gain_int2_db 63.33, pm_int1_deg 86.3, pm_int2_deg 86.3,
+       pm_cds_deg 82.0, pm_cmfb_deg 76.1, swing_v 0.721, pm_boost_deg 63.9,
+       boost_ugf_ratio 0.813, cin_ff 64.0
      - as above
-     - fails
+     - misses booster_crossover
    * - integrator1
      - ``signoff sim signoff/crossings/crossings.toml int1_step --corner ss_cold``
-     - p1_out_mv 4.041, x_error_mv 0.2694
+     - p1_out_mv 0.0167, x_error_mv 0.0052
      - p1_out_mv at most 50 mV, x_error_mv at most 0.1 mV
-     - misses int1_x_error
+     - met
    * - integrator1
      - ``signoff sim signoff/crossings/crossings.toml int1_step --corner ff_hot_low``
-     - p1_out_mv 0.00197, x_error_mv 0.00020
+     - p1_out_mv 0.0371, x_error_mv 0.0016
      - as above
      - met
    * - integrator1
      - ``signoff sim signoff/crossings/crossings.toml int1_step --corner ff_cold_high``
-     - p1_out_mv 0.00022, x_error_mv 0.000036
+     - p1_out_mv 0.0007, x_error_mv 0.00013
      - as above
      - met
    * - integrator1
      - ``signoff sim signoff/crossings/crossings.toml int1_step --corner ss_bcs_hot_low``
-     - p1_out_mv 0.1225, x_error_mv 0.0135
+     - p1_out_mv 0.0111, x_error_mv 0.0036
      - as above
      - met
    * - integrator1
      - ``signoff sim signoff/crossings/crossings.toml int1_step --corner ff_wcs_hot_low``
-     - p1_out_mv 0.0363, x_error_mv 0.0061
+     - p1_out_mv 0.0353, x_error_mv 0.0093
      - as above
      - met
    * - comparator
@@ -308,27 +296,27 @@ with the row limits by hand.
      - met
    * - biasgen
      - ``signoff sim signoff/crossings/crossings.toml startup --corner ss_cold``
-     - time_us 0.263 (ib1_ua 20.87)
+     - time_us 0.266 (ib1_ua 20.87, ib2_ua 5.27)
      - time_us at most 10 us
      - met
    * - biasgen
      - ``signoff sim signoff/crossings/crossings.toml startup --corner ff_hot_low``
-     - time_us 0 (ib1_ua 19.91)
+     - time_us 0 (ib1_ua 19.91, ib2_ua 4.99)
      - as above
      - met
    * - biasgen
      - ``signoff sim signoff/crossings/crossings.toml startup --corner ff_cold_high``
-     - time_us 0 (ib1_ua 22.69)
+     - time_us 0 (ib1_ua 22.69, ib2_ua 5.70)
      - as above
      - met
    * - biasgen
      - ``signoff sim signoff/crossings/crossings.toml startup --corner ss_bcs_cold_low``
-     - time_us 0.258 (ib1_ua 26.32)
+     - time_us 0.260 (ib1_ua 26.32, ib2_ua 6.65)
      - as above
      - met
    * - biasgen
      - ``signoff sim signoff/crossings/crossings.toml startup --corner ff_wcs_cold_low``
-     - time_us 0.102 (ib1_ua 17.27)
+     - time_us 0.106 (ib1_ua 17.27, ib2_ua 4.35)
      - as above
      - met
    * - bootswitch
@@ -363,14 +351,12 @@ the bench counts as zero. ib1_ua is printed by the same run and is not a row.
 Misses and failures
 -------------------
 
-- ota: ``ota_ac`` found no operating point at ss_cold, ss_bcs_hot_low and ff_wcs_hot_low. ngspice
-  stopped with "Transient op failed, timestep too small" after gmin and source stepping failed,
-  so these three runs have no figure and count as failures. We did not look further into whether the
-  circuit or the convergence is at fault.
-- ota: at ff_hot_low the OTA under the stage-two load reaches 49.17 dB against the 50 dB of the
-  ota2_gain row. Every other figure at ff_hot_low and ff_cold_high meets its row.
-- integrator1: ``int1_step`` at ss_cold gives an X error of 0.269 mV against the 0.1 mV of the
-  int1_x_error row. ss_cold is a locked corner, so this miss also belongs to the CI run.
+- ota: the slowest booster crosses over at 0.78 to 0.84 times the main loop, against 1.2, at every
+  crossing, as at the locked corners. The stage-two PMOS booster keeps 53.9 degrees of phase margin
+  at ff_cold_high against 60. Both rows stand in ``signoff/pending`` after three attempts.
+- ota: the lowest gains are 58.3 dB (stage one, ss_bcs_hot_low) and 62.9 dB (stage two,
+  ff_hot_low), and the lowest swing is 0.721 V (ff_wcs_hot_low). The clamped sources of ``ota_ac``
+  found an operating point at every crossing.
 
 All other blocks work and meet their rows at every crossing. These margins are thin or new:
 
@@ -384,8 +370,6 @@ All other blocks work and meet their rows at every crossing. These margins are t
 Run time
 --------
 
-The single ``make crossings`` run took 3210.9 s of user and 7.6 s of system CPU time (53.6
-CPU-minutes) and 30 min 35 s of wall time, measured with ``/usr/bin/time -v``. It ran on two
-cores while other jobs shared the machine. Each ``int1_step`` run took 5.5 to 6.4 minutes on one
-core and the five together took 29.3 minutes. The three ``ota_ac`` runs without an operating point
-took 17.5 minutes, and every other run took one minute or less.
+The five ``ota_ac`` runs took 91 s of wall time and the five ``int1_step`` runs 4 min 43 s, each
+group on two cores. The ``startup`` and ``clocks`` groups took 10 s and 57 s. The first
+``make crossings`` run, on commit a0e1d47, took 53.6 CPU-minutes and 30 min 35 s of wall time.

@@ -85,6 +85,22 @@ Sink replica carrying too much
    carried 300 uA where 190 uA was meant, so CMC had to sit 0.1 V below VBN and the output common mode
    would have moved off VOCM. The sinks now run at 1.2 uA/um and the replica is one sink finger.
 
+Extracted first integrator with a slow tail
+   The first drawn ``integrator1`` passed DRC and LVS, but ``settle`` at tt on its extracted
+   netlist read 90.2 ns, with 0.096% left at 22 ns, against 11.6 ns on the schematic. The run used a
+   scratch copy of ``signoff/renda.toml`` with layout keys for ``ota`` and ``integrator1``. The same
+   netlist with every parasitic capacitor removed settles in 9.95 ns, and with only the capacitors to
+   VDD and VSS kept it settles in 13.0 ns, so the tail comes from coupling between nets. Every net
+   runs on its own track of one long Metal2 bus, and the two sides sit next to each other: FN to FP
+   132 fF, OUTN to OUTP 129 fF, SN to SP 73 fF, OUTN to FP 62 fF and SP to XN 47 fF. Which of these
+   couplings makes the tail was not isolated. The fix planned is a shield track between the two
+   sides' nets and a shorter bus.
+
+   The drawn ``ota`` costs settling time as well. With only its extracted netlist in place,
+   ``settle`` at tt reads 17.3 ns. Its folding nodes carry 111 to 112 fF of wiring and its outputs
+   108 to 115 fF, and this run was not split further into causes. Until both cells are redrawn, the
+   benches of ``signoff/renda.toml`` stay on the schematics.
+
 Attempts at the rows still missed
 ---------------------------------
 
