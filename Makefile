@@ -1,5 +1,6 @@
 CONFIG := signoff/renda.toml
 CORNER ?= tt
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator
 
 .PHONY: all test $(BENCHES)
@@ -10,8 +11,8 @@ all: modulator
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# What CI runs: every configuration in signoff/, then the measurement tests
-test:
+# What CI runs: the layout, every configuration in signoff/, then the measurement tests
+test: layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -37,3 +38,8 @@ crossings:
 	  signoff sim signoff/crossings/crossings.toml $$1 --corner $$2 -j 2 || status=1; \
 	done; \
 	exit $$status
+
+# Drawn cells, written to build/layout
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/renda.py

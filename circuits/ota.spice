@@ -73,10 +73,6 @@ XMPC2 OUTP GP2 TP VDD sg13_lv_pmos w=160u l=0.13u ng=16 as=54.4p ad=54.4p ps=330
 XMP1 TN VBP VDD VDD sg13_lv_pmos w=190u l=0.3u ng=19 as=64.6p ad=64.6p ps=392.9u pd=392.9u $ 190 uA
 XMP2 TP VBP VDD VDD sg13_lv_pmos w=190u l=0.3u ng=19 as=64.6p ad=64.6p ps=392.9u pd=392.9u
 
-* WIRE LOADS
-XCWO1 OUTP VSS cap_cmim w=2.6u l=2.6u $ 10 fF output route
-XCWO2 OUTN VSS cap_cmim w=2.6u l=2.6u
-
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(CMC)=0.4 v(FN)=0.12 v(FP)=0.12 v(TN)={vdd-0.12} v(TP)={vdd-0.12}
 .nodeset v(TAIL)={vdd-0.45} v(GN1)=0.6 v(GN2)=0.6 v(GP1)={vdd-0.6} v(GP2)={vdd-0.6}
 .ends ota_main

@@ -138,7 +138,9 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
        capacitor on a booster-driven gate.
      - ``ota_ac`` breaks each booster loop (rows booster_phase_margin, booster_crossover), and
        ``ota_start`` ramps the supply at ss_cold and ff_hot (row booster_hold). All three are still
-       missed at some corner.
+       missed at some corner. The boosters do start from VDD = 0 V at both corners, and the 14 mV
+       left at ff_hot is a static booster offset (Design failures, "Folding nodes off their
+       references").
    * - R16
      - The settling budget assumed Cin of 0.2 pF, while a weak-inversion pair at L = 0.5 um has 0.5 pF.
      - blocks int1_settle, noise_snr

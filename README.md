@@ -8,8 +8,9 @@ integrator uses correlated double sampling with input offset storage, so the OTA
 noise are stored on a capacitor in one phase and cancelled in the next.
 
 This release holds the whole modulator on transistors: both integrators on one folded-cascode OTA
-with gain-boosted cascodes, the comparator, the clock generator and the bias generator. The decimator,
-the calibration logic, the real-number model and the layout are not built yet.
+with gain-boosted cascodes, the comparator, the clock generator and the bias generator. The OTA and
+the first integrator are drawn as a first cut that passes DRC and LVS. The decimator, the calibration
+logic and the real-number model are not built yet.
 
 ```
             +-------------+    +-------------+    +------------+  DOUT  +-------+   +-------------+
@@ -93,6 +94,29 @@ not kept.
 CPU-minutes, and trapezoidal integration, which brings it under, moved int1_swing by 14 mV against an
 allowance of 9.7 mV, so the deck stays on Gear integration.
 
+## Layout
+
+`make layout` runs `layout/renda.py`, which places the kit's PCells one at a time and writes
+`build/layout/ota.gds` and `build/layout/integrator1.gds`. The GDS files are built, never committed.
+
+| Cell | Size | Contents |
+|---|---|---|
+| `ota` | 256.2 x 121.7 um (31,180 um²) | OTA, four boosters, bias and CMFB. Input pair ABBA, sinks, top sources and cascodes interdigitated |
+| `integrator1` | 759.2 x 296.3 um (224,960 um²) | `ota` placed, two bootstrapped switches in isolated p-wells, every other switch, the gates, and 84 units of 0.2 pF in common centroid inside a ring of 42 dummies |
+
+![ota](doc/layout_ota.png)
+
+![integrator1](doc/layout_integrator1.png)
+
+Each cell has its own configuration of kind analog, which runs DRC, LVS and capacitance-only
+extraction, and judges one row on the extracted cell alone: `signoff/ota.toml` the OTA's DC gain
+under the stage-one load with its own CMFB clocked (`ota_gain`), and `signoff/integrator1.toml` the
+full-scale settling of stage one (`settle`). The benches of `signoff/renda.toml` still simulate the
+schematics. On this first cut the extracted `integrator1` settles in 89.8 ns at tt (61.9 to 134.8 ns over
+the corners) against 11.6 ns on the schematic, from coupling between the two sides' tracks of its routing bus, and `ota_ac` builds
+the OTA from its sub-blocks, so it cannot take an extracted `ota` yet. Both are open in
+`signoff/pending` and described in `doc/failures.rst`.
+
 ## Set-up
 
 The project needs these tools on the machine:
@@ -100,11 +124,13 @@ The project needs these tools on the machine:
   is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models and their OSDI libraries under `$PDK_ROOT`.
 - python3 with numpy and pytest (CI installs both in `build/venv`).
+- KLayout's Python module with the kit's PCell library, for `make layout`. The Makefile takes
+  `$PYTHON_EXE`, and CI installs the module in `build/venv` where that has none.
 
 Two commands do all the work:
 
     make          # the whole modulator at typical: ones density, integrator swings and power per input
-    make test     # what CI runs: signoff run on each configuration in signoff/, then pytest
+    make test     # what CI runs: the layout, signoff run on each configuration in signoff/, then pytest
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
 bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator`. `make crossings`
@@ -118,9 +144,10 @@ which installs what is missing and runs `make test`.
 | `circuits/` | one SPICE subcircuit a block: `ota`, `integrator1`, `bootswitch`, `integrator2`, `comparator`, `clockgen`, `biasgen`, and the top level `modulator` |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors and one for each project check |
 | `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing |
-| `signoff/` | `renda.toml` (benches, cells, faults, project checks), the locked limits, `pending` |
+| `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone), the locked limits, `pending` |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (plan review and the run that covers each fault), `failures.rst` |
+| `layout/` | `renda.py`, the klayout.db script that draws `ota` and `integrator1` into `build/layout/` |
+| `doc/` | `design_review.rst` (plan review and the run that covers each fault), `failures.rst`, `crossings.rst`, layout pictures |
 
 ## Top-level ports
 
