@@ -20,7 +20,9 @@ Stage one P1 with a 1.5 V step on Cs, offset storage undisturbed
 
 * This option follows the configuration's method=gear and wins. Against gear at 50 ps, trapezoidal
 * integration and the 0.5 ns step limit moved x_error_mv by 0.0008 mV at ss_cold.
-.option method=trap
+* A charge tolerance of 0.1 fC in place of 0.01 fC and the KLU solver take 40% off the CPU time
+* and moved x_error_mv by 0.0011 mV at ss_cold and 0.0002 mV at tt.
+.option method=trap klu chgtol=1e-13
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}

@@ -18,8 +18,10 @@ First integrator input-referred offset with CDS, before calibration
 * The reading still drifts slowly after reset, so it depends on where the window sits. Two reset
 * clocks in place of four, trapezoidal integration (this option follows the configuration's gear
 * and wins) and a 0.5 ns step limit moved offset_mv by at most 0.003 mV at tt, with and without
-* mismatch. A count of eight moved single samples by up to 0.014 mV.
-.option method=trap
+* mismatch. A count of eight moved single samples by up to 0.014 mV. A charge tolerance of 0.03 fC
+* in place of 0.01 fC and the KLU solver take a fifth off the CPU time and moved four mismatch
+* samples by 0.006 mV at most, while 0.1 fC moved one by 0.038 mV.
+.option method=trap klu chgtol=3e-14
 
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
