@@ -150,8 +150,8 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - The plan's own per-run caps added to 264 CPU-minutes before the model and extracted benches.
      - blocks CI on a 2-core machine
      - Caps of 20, 2 and 1.5 CPU-minutes a modulator run, offset sample and other run.
-     - ``.ci/run`` prints its CPU time. The caps are not met yet (a modulator run takes 25 to 35
-       CPU-minutes).
+     - ``.ci/run`` prints its CPU time. Every short bench now meets its cap, and a modulator run takes
+       18 to 20 CPU-minutes on single runs, at its cap (README, "CPU time per run").
    * - R18
      - The plan wrote Cf's charge as Cs[(B2 - B1) + k X1 - X2].
      - degrades margin
