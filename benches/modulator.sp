@@ -13,7 +13,12 @@ Whole modulator on transistors, DC input, 16 lead-in and 256 counted clocks
 
 * The whole loop runs with reltol 1e-3, which takes its CPU time from over 90 minutes to about
 * 25; the ones count is read from the comparator's settled output, not from a small difference.
-.option reltol=1e-3
+* A truncation-error factor of 10 in place of 7 and the KLU solver take 8 to 20% more off. The bit
+* sequence then parts from the one with the defaults after some clocks. At vind = 0.5 V the ones
+* count stayed at 192 at tt, ss_cold and ff_hot, at -0.5 V at 64 at tt, and at 0 V at tt it went
+* from 129 to 127, the same 0.78% error on the other side. int1_swing moved by 6.1 mV at most. Do not
+* raise chgtol, because 0.03 fC already stops the run with a timestep too small at VREFP.
+.option reltol=1e-3 trtol=10 klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -27,8 +27,10 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 
 Every figure below is from the schematic with junction areas and estimated wire loads, simulated in
 ngspice 45 by `signoff sim signoff/renda.toml BENCH --corner CORNER` on commit e03b1d0 unless the
-last column says otherwise. The full table, with every corner, is in `build/signoff/renda/spec/table.md`
-after `make test`.
+last column says otherwise. Since then the drawn blocks have lost their estimated wire loads (10 to
+20 fF a node) and the short benches have new tolerances, so the clean-clone CI run of the current
+commit prints figures that may differ. The full table, with every corner, is in
+`build/signoff/renda/spec/table.md` after `make test`.
 
 | Figure | Limit | Result | Corner | Bench, run |
 |---|---|---|---|---|
@@ -42,10 +44,12 @@ after `make test`.
 | OTA swing at 40 dB gain | at least 0.6 V | 0.74 (ss_hot) to 0.98 V | all four | `ota_ac` |
 | Offset-storage and common-mode loop margins | at least 45 deg | 75 to 81 deg, 75 to 78 deg | all four | `ota_ac` |
 | OTA input capacitance at X | at most 200 fF | 59 to 65 fF | all four | `ota_ac` |
+| OTA DC gain, drawn cell alone with its own CMFB clocked | at least 50 dB | 61.2, 56.1, 53.0, 60.2 dB, extracted | tt, ss_cold, ss_hot, ff_hot | `ota_gain` of `signoff/ota.toml`, commit 53491ea |
 | Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open |
 | Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.84 | all four | `ota_ac`, open |
 | OTA supply current, stage one and stage two | | 861 to 1138 uA, 222 to 325 uA | all four | `ota_ac` |
 | Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns (ss_cold, open), 11.6, 17.9, 10.6 ns | ss_cold, tt, ss_hot, ff_hot | `settle`, clean-clone CI run of e03b1d0 |
+| Full-scale step, drawn first integrator alone | at most 22 ns | 89.8, 134.8, 126.3, 61.9 ns, extracted (open) | tt, ss_cold, ss_hot, ff_hot | `settle` of `signoff/integrator1.toml` before its chgtol setting (89.5 ns at tt with it), commit 53491ea |
 | Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 77.3, 79.8, 75.6, 74.6 dB (open) | tt, ss_cold, ss_hot, ff_hot | `noise`, clean-clone CI run of e03b1d0 |
 | X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.038 mV | ss_hot | `int1_step` |
 | OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.205 V, 0.277 V | ss_cold | `cal_cm` |
@@ -61,23 +65,24 @@ runs at the crossings of supply, temperature and passives in `doc/crossings.rst`
 ### CPU time per run
 
 Measured with `/usr/bin/time` on single `signoff sim` runs on a shared 8-core machine, so each figure
-may be about 20% off.
+may be about 20% off. Runs on the same deck differed by about 12% from one another.
 
 | Bench | CPU seconds a run |
 |---|---|
-| `modulator` | 1500 to 2120 (1500 to 1630 on the first OTA) |
-| `offset`, one sample | 130 to 185 |
-| `int1_step` | 127 to 173 |
-| `ota_start` | 173 (ss_cold) to 206 (ff_hot) |
-| `cal_cm` | 127 to 136 |
-| `settle` | 100 to 112 |
+| `modulator` | 1065 to 1205 (ss_cold, tt, ff_hot at vind = 0.5 V), 1147 to 1161 (tt, vind = 0 and -0.5 V) |
+| `offset`, one sample | 79 to 83 |
+| `int1_step` | 58 to 60 |
+| `cal_cm` | 37 to 47 |
+| `settle` | 35 to 39 (schematic), about 60 (extracted `integrator1`) |
+| `ota_gain` (extracted `ota`) | about 50 to 80 |
+| `ota_start` | about 44 |
 | `noise` | 30 to 64 |
 | `clocks` | 23 to 28 |
 | `ota_ac`, `comparator`, `startup`, `bootswitch` | under 10 |
 
-Each shortened bench was compared with its earlier setting on the first transistor cut (the OTA of
-commit a0e1d47), and a setting was kept only where no figure moved by more than a tenth of its
-margin:
+Each shortened bench was compared with its earlier setting, and a setting was kept only where no
+figure moved by more than a tenth of its margin. The first five lines were run on the first
+transistor cut (the OTA of commit a0e1d47), the rest on the boosted OTA of commit d43077c:
 
 | Bench | Setting kept | Figure, corner: before, after |
 |---|---|---|
@@ -86,13 +91,26 @@ margin:
 | `int1_step` | trapezoidal, 0.5 ns step | x_error_mv, ss_cold: 0.05708, 0.05630 mV; p1_out_mv, ss_cold: 0.1666, 0.164 mV |
 | `cal_cm` | trapezoidal, 0.5 ns step, 2 read clocks | ss_cold: x_cm_v 0.30807, 0.30810 V; tail_vsd_v 0.19272, 0.19269 V |
 | `clocks` | 20 ps step over the ninth clock only | nonoverlap_ns and delay_ns, tt and ff_hot: under 0.1 ps |
+| `settle` | chgtol 0.1 fC | settle_ns, tt: 11.620, 11.634 ns; ss_cold: 23.491, 23.492 ns; CPU 54 to 35 s |
+| `offset` | chgtol 0.03 fC and KLU | offset_mv, four samples at tt: moves of 0.0012 to 0.0056 mV; CPU 106 to 129 s down to 79 to 83 s |
+| `int1_step` | chgtol 0.1 fC and KLU | x_error_mv, ss_cold: 0.00556, 0.00450 mV; tt: 0.00018, 0.00038 mV; CPU 102 to 60 s |
+| `cal_cm` | chgtol 0.1 fC and KLU | ss_cold: x_cm_v 0.27657, 0.27677 V; tail_vsd_v 0.20469, 0.20449 V; CPU 74 to 37 s |
+| `ota_start` | trapezoidal, chgtol 0.1 fC | boost_error_mv, ff_hot: 14.069, 14.068 mV; ss_cold: 3.440, 3.483 mV; CPU about 105 to 44 s |
+| `modulator` | trtol 10 and KLU | vind = 0.5 V: 192 ones before and after at tt, ss_cold and ff_hot; vind = -0.5 V, tt: 64 and 64; vind = 0, tt: 129 and 127 ones, density_error_pct 0.78125 both; int1_swing moved 6.1 mV at most against an allowance of 9.0 mV; CPU 1278 to 1171 s at tt, 1330 to 1065 s at ss_cold |
 
-Shorter lead-ins for `offset`, `int1_step` and `cal_cm` moved their figures by more than that and were
-not kept.
+These were tried and not kept: a shorter modulator lead-in (the ones count moves between 191 and 193
+with it), trapezoidal integration in the modulator (x1 about 5 mV off and int2_swing 49 mV off on a
+40-clock cut), a charge tolerance above 0.01 fC in the modulator (timestep too small at VREFP), 0.1 fC
+in the offset bench (one sample moved 0.038 mV against 0.013 mV), a 2 ns step limit (slower) and an
+abstol of 0.1 nA (1% fewer iterations). KLU stops the extracted first integrator at its first
+timepoint, so `settle`, which also runs on that netlist, does without it. The other benches with KLU
+will need the same check before they run on extracted netlists.
 
-`.ci/run` prints its own wall and CPU time on its last line. The modulator run is above its cap of 20
-CPU-minutes, and trapezoidal integration, which brings it under, moved int1_swing by 14 mV against an
-allowance of 9.7 mV, so the deck stays on Gear integration.
+The modulator's bit sequence parts from the earlier one after some clocks with any change of the
+numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
+swings stayed within their allowances, but int1_swing moves with the sequence.
+
+`.ci/run` prints its own wall and CPU time on its last line.
 
 ## Layout
 
