@@ -16,10 +16,10 @@ First integrator full-scale step after a real P1
 .csparam tfall={tsample+tclk/2}
 
 * This option comes after the configuration's method=gear and wins. Trapezoidal integration takes a
-* quarter off the CPU time and moved settle_ns by 0.001 ns at tt. A charge tolerance of 0.1 fC takes
-* a third more off and moved it by 0.014 ns at tt and 0.001 ns at ss_cold. The KLU solver is left
-* out, because it stops the extracted first integrator at its first timepoint.
-.option method=trap chgtol=1e-13
+* quarter off the CPU time and moved settle_ns by 0.001 ns at tt. A charge tolerance of 0.1 fC took a
+* third more off on the schematic but stopped the extracted first integrator at ss_cold with a
+* timestep too small, and the KLU solver stopped it at its first timepoint, so neither is used.
+.option method=trap
 
 vdd vdd 0 {vdd}
 vhalf half 0 {0.5*vdd}

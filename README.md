@@ -73,7 +73,7 @@ may be about 20% off. Runs on the same deck differed by about 12% from one anoth
 | `offset`, one sample | 79 to 83 |
 | `int1_step` | 58 to 60 |
 | `cal_cm` | 37 to 47 |
-| `settle` | 35 to 39 (schematic), about 60 (extracted `integrator1`) |
+| `settle` | 54 to 55 (schematic), about 60 (extracted `integrator1`) |
 | `ota_gain` (extracted `ota`) | about 50 to 80 |
 | `ota_start` | about 44 |
 | `noise` | 30 to 64 |
@@ -91,7 +91,6 @@ transistor cut (the OTA of commit a0e1d47), the rest on the boosted OTA of commi
 | `int1_step` | trapezoidal, 0.5 ns step | x_error_mv, ss_cold: 0.05708, 0.05630 mV; p1_out_mv, ss_cold: 0.1666, 0.164 mV |
 | `cal_cm` | trapezoidal, 0.5 ns step, 2 read clocks | ss_cold: x_cm_v 0.30807, 0.30810 V; tail_vsd_v 0.19272, 0.19269 V |
 | `clocks` | 20 ps step over the ninth clock only | nonoverlap_ns and delay_ns, tt and ff_hot: under 0.1 ps |
-| `settle` | chgtol 0.1 fC | settle_ns, tt: 11.620, 11.634 ns; ss_cold: 23.491, 23.492 ns; CPU 54 to 35 s |
 | `offset` | chgtol 0.03 fC and KLU | offset_mv, four samples at tt: moves of 0.0012 to 0.0056 mV; CPU 106 to 129 s down to 79 to 83 s |
 | `int1_step` | chgtol 0.1 fC and KLU | x_error_mv, ss_cold: 0.00556, 0.00450 mV; tt: 0.00018, 0.00038 mV; CPU 102 to 60 s |
 | `cal_cm` | chgtol 0.1 fC and KLU | ss_cold: x_cm_v 0.27657, 0.27677 V; tail_vsd_v 0.20469, 0.20449 V; CPU 74 to 37 s |
@@ -102,9 +101,11 @@ These were tried and not kept: a shorter modulator lead-in (the ones count moves
 with it), trapezoidal integration in the modulator (x1 about 5 mV off and int2_swing 49 mV off on a
 40-clock cut), a charge tolerance above 0.01 fC in the modulator (timestep too small at VREFP), 0.1 fC
 in the offset bench (one sample moved 0.038 mV against 0.013 mV), a 2 ns step limit (slower) and an
-abstol of 0.1 nA (1% fewer iterations). KLU stops the extracted first integrator at its first
-timepoint, so `settle`, which also runs on that netlist, does without it. The other benches with KLU
-will need the same check before they run on extracted netlists.
+abstol of 0.1 nA (1% fewer iterations). In `settle`, a 0.1 fC charge tolerance moved settle_ns by
+0.014 ns at tt and 0.001 ns at ss_cold on the schematic, but it stopped the extracted first
+integrator at ss_cold with a timestep too small, and KLU stopped it at its first timepoint, so
+`settle`, which also runs on that netlist, uses neither. The other benches with KLU or a looser
+charge tolerance will need the same check before they run on extracted netlists.
 
 The modulator's bit sequence parts from the earlier one after some clocks with any change of the
 numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
