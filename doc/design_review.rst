@@ -151,7 +151,8 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - blocks CI on a 2-core machine
      - Caps of 20, 2 and 1.5 CPU-minutes a modulator run, offset sample and other run.
      - ``.ci/run`` prints its CPU time. Every short bench now meets its cap, and a modulator run takes
-       18 to 20 CPU-minutes on single runs, at its cap (README, "CPU time per run").
+       18 to 20 CPU-minutes on single runs, at its cap. The clean-clone CI run of commit 2de7984
+       took 46 minutes on 8 cores and 290 CPU-minutes, above the aim of 240.
    * - R18
      - The plan wrote Cf's charge as Cs[(B2 - B1) + k X1 - X2].
      - degrades margin

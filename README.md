@@ -25,37 +25,36 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, simulated in
-ngspice 45 by `signoff sim signoff/renda.toml BENCH --corner CORNER` on commit e03b1d0 unless the
-last column says otherwise. Since then the drawn blocks have lost their estimated wire loads (10 to
-20 fF a node) and the short benches have new tolerances, so the clean-clone CI run of the current
-commit prints figures that may differ. The full table, with every corner, is in
-`build/signoff/renda/spec/table.md` after `make test`.
+Every figure below is from the schematic with junction areas, simulated in ngspice 45, unless it says
+extracted. The drawn blocks (`ota`, `integrator1`) have no estimated wire loads, and the other blocks
+keep theirs. A clean-clone CI run is the run of `.ci/run` on that commit, and a line that names no
+run is from `signoff sim signoff/renda.toml BENCH --corner CORNER` on commit e03b1d0. The full table,
+with every corner, is in `build/signoff/renda/spec/table.md` after `make test`.
 
 | Figure | Limit | Result | Corner | Bench, run |
 |---|---|---|---|---|
-| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% (64, 129, 192 ones in 256) | tt | `modulator`, clean-clone CI run of e03b1d0 |
-| Ones density error, worst of the three inputs | at most 2% | 0.78% (ss_cold), 0% (ss_hot, two inputs read so far) | ss_cold, ss_hot | `modulator`, as above; ff_hot was still running |
-| Power while converting | at most 2 mW | 1.77 mW | tt | `modulator`, as above |
-| First and second integrator swing | at most 0.6 V | 0.51 V and 0.36 V | tt, ss_cold, ss_hot | `modulator`, as above |
-| OTA gain, stage one load | at least 50 dB | 61.2 to 67.8 dB | all four | `ota_ac` |
-| OTA gain, stage two load | at least 50 dB | 66.0 to 75.1 dB | all four | `ota_ac` |
-| OTA phase margin, stage one and stage two | at least 60 deg | 83 to 85 deg, 82 to 85 deg | all four | `ota_ac` |
-| OTA swing at 40 dB gain | at least 0.6 V | 0.74 (ss_hot) to 0.98 V | all four | `ota_ac` |
-| Offset-storage and common-mode loop margins | at least 45 deg | 75 to 81 deg, 75 to 78 deg | all four | `ota_ac` |
-| OTA input capacitance at X | at most 200 fF | 59 to 65 fF | all four | `ota_ac` |
+| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% | tt | `modulator`, clean-clone CI run of 2de7984 |
+| Ones density error, worst of the three inputs | at most 2% | 0% (ss_cold, ff_hot), 0.78% (ss_hot, vind = 0) | ss_cold, ss_hot, ff_hot | `modulator`, clean-clone CI run of 2de7984 |
+| Power while converting | at most 2 mW | 1.767 to 1.770 mW | tt | `modulator`, clean-clone CI run of 2de7984 |
+| First and second integrator swing | at most 0.6 V | 0.490 to 0.519 V and 0.338 to 0.362 V | all four | `modulator`, clean-clone CI run of 2de7984 |
+| OTA gain, stage one load | at least 50 dB | 61.2 to 67.8 dB | all four | `ota_ac`, clean-clone CI run of 2de7984 |
+| OTA gain, stage two load | at least 50 dB | 66.0 to 75.1 dB | all four | `ota_ac`, clean-clone CI run of 2de7984 |
+| OTA phase margin, stage one and stage two | at least 60 deg | 83 to 85 deg, 82 to 85 deg | all four | `ota_ac`, clean-clone CI run of 2de7984 |
+| OTA swing at 40 dB gain | at least 0.6 V | 0.74 (ss_hot) to 0.98 V | all four | `ota_ac`, clean-clone CI run of 2de7984 |
+| Offset-storage and common-mode loop margins | at least 45 deg | 75 to 81 deg, 75 to 78 deg | all four | `ota_ac`, clean-clone CI run of 2de7984 |
+| OTA input capacitance at X | at most 200 fF | 59 to 65 fF | all four | `ota_ac`, clean-clone CI run of 2de7984 |
 | OTA DC gain, drawn cell alone with its own CMFB clocked | at least 50 dB | 61.2, 56.1, 53.0, 60.2 dB, extracted | tt, ss_cold, ss_hot, ff_hot | `ota_gain` of `signoff/ota.toml`, commit 53491ea |
-| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open |
-| Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.84 | all four | `ota_ac`, open |
+| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open, clean-clone CI run of 2de7984 |
+| Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.83 | all four | `ota_ac`, open, clean-clone CI run of 2de7984 |
 | OTA supply current, stage one and stage two | | 861 to 1138 uA, 222 to 325 uA | all four | `ota_ac` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns (ss_cold, open), 11.6, 17.9, 10.6 ns | ss_cold, tt, ss_hot, ff_hot | `settle`, clean-clone CI run of e03b1d0 |
-| Full-scale step, drawn first integrator alone | at most 22 ns | 89.8, 134.8, 126.3, 61.9 ns, extracted (open) | tt, ss_cold, ss_hot, ff_hot | `settle` of `signoff/integrator1.toml` before its chgtol setting (89.5 ns at tt with it), commit 53491ea |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 77.3, 79.8, 75.6, 74.6 dB (open) | tt, ss_cold, ss_hot, ff_hot | `noise`, clean-clone CI run of e03b1d0 |
-| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.038 mV | ss_hot | `int1_step` |
-| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.205 V, 0.277 V | ss_cold | `cal_cm` |
-| Folding nodes on their references after a supply ramp | at most 5 mV | 14 mV (ff_hot), 2.5 mV (ss_cold, one step before) | ss_cold, ff_hot | `ota_start`, open |
-| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | 0.87 mV (mean 0.04 mV, sigma 0.27 mV, from the 30 run logs); stretch 0.5 mV missed | tt | `offset`, clean-clone CI run of e03b1d0 |
-| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup`, clean-clone CI run of e03b1d0 |
+| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns (ss_cold, open), 9.5, 18.0, 10.5 ns | ss_cold, tt, ss_hot, ff_hot | `settle`, clean-clone CI run of 2de7984 |
+| Full-scale step, drawn first integrator alone | at most 22 ns | 89.8, 134.8, 126.3, 61.9 ns, extracted (open) | tt, ss_cold, ss_hot, ff_hot | `settle` of `signoff/integrator1.toml`, trapezoidal as committed in 2de7984, layout of commit 53491ea |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 77.2, 79.8, 75.5, 74.5 dB (open) | tt, ss_cold, ss_hot, ff_hot | `noise`, clean-clone CI run of 2de7984 |
+| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.032 mV | ss_hot | `int1_step`, clean-clone CI run of 2de7984 |
+| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.204 V, 0.277 V | ss_cold | `cal_cm`, clean-clone CI run of 2de7984 |
+| Folding nodes on their references after a supply ramp | at most 5 mV | 14.1 mV (ff_hot, open), 3.5 mV (ss_cold) | ss_cold, ff_hot | `ota_start`, clean-clone CI run of 2de7984 |
+| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | -0.945 to 0.824 mV about the mean; stretch 0.5 mV missed | tt | `offset`, clean-clone CI run of 2de7984 |
+| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup`, clean-clone CI run of 2de7984 |
 | Comparator, clocks, input switch | see `signoff/renda.toml` | unchanged blocks; last figures in the CI run of commit 5690792 | all four | `comparator`, `clocks`, `bootswitch` |
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
@@ -111,7 +110,9 @@ The modulator's bit sequence parts from the earlier one after some clocks with a
 numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
 swings stayed within their allowances, but int1_swing moves with the sequence.
 
-`.ci/run` prints its own wall and CPU time on its last line.
+`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 2de7984 took
+46 min 02 s of wall time and 290.0 CPU-minutes on 8 cores, against 60 minutes and an aim of 240
+CPU-minutes. The twelve modulator runs take about 230 of them.
 
 ## Layout
 
