@@ -112,7 +112,7 @@ swings stayed within their allowances, but int1_swing moves with the sequence.
 
 `.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 2de7984 took
 46 min 02 s of wall time and 290.0 CPU-minutes on 8 cores, against 60 minutes and an aim of 240
-CPU-minutes. The twelve modulator runs take about 230 of them.
+CPU-minutes. By the single-run times above, the twelve modulator runs take about 230 of them.
 
 ## Layout
 
