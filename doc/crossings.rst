@@ -161,7 +161,9 @@ Design under test
 
 The ``ota_ac`` and ``int1_step`` runs were made from 20:45 to 20:51 UTC on 2026-12-23, on commit
 3cad5aa with a clean ``circuits/`` folder, so they simulate the boosted OTA (boosters in 10 um
-fingers, 40 um input pair) with stage one's capacitors at 5, 25, 6 and 6 units of 0.2 pF. The
+fingers, 40 um input pair) with stage one's capacitors at 5, 25, 6 and 6 units of 0.2 pF. In that
+commit the first integrator has no estimated wire loads, while the OTA still has its two 10 fF output
+loads. The
 ``startup`` and ``clocks`` runs were made from 20:54 to 20:56 UTC on the same circuits, because the
 bias generator's IB2 and the clocks bench have changed since the first crossings. The comparator and
 the bootstrapped switch have not changed since commit a0e1d47, and their lines below are from the
