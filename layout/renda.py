@@ -802,7 +802,7 @@ def draw_devices(sheet, devices, x, y, handlers=None):
 # BOOTSTRAPPED SWITCH
 
 def draw_bootswitch(layout):
-    """Cell bootswitch; its ports leave the bottom edge on Metal3 at the x returned with it."""
+    """Cell bootswitch; its ports leave the bottom edge on Metal3 at the x returned with it, in port order."""
     circuits = read_netlist(os.path.join(ROOT, "circuits", "bootswitch.spice"))
     ports = circuits["bootswitch"][0]
     devices = {name: (name, nets, model, values) for name, nets, model, values in circuits["bootswitch"][1]}
@@ -1067,7 +1067,6 @@ def draw_integrator1(layout, ota_cell):
     cell = layout.create_cell("integrator1")
     sheet = Sheet(cell)
     boot_cell, boot_pins, boot_bottom = draw_bootswitch(layout)
-    boot_ports = read_netlist(os.path.join(ROOT, "circuits", "bootswitch.spice"))["bootswitch"][0]
 
     # capacitor array and OTA below the bus
     array_right, array_top = draw_array(sheet, counts, 0.0, 0.0)
@@ -1095,7 +1094,7 @@ def draw_integrator1(layout, ota_cell):
             origin_x = x - outline.left
             origin_y = row_y - boot_bottom - 0.5
             place(cell, boot_cell, origin_x, origin_y)
-            for port, net in zip(boot_ports, nets):
+            for port, net in zip(boot_pins, nets):  # pins keep the subcircuit's port order
                 sheet.pin_above(net, origin_x + boot_pins[port], origin_y + boot_bottom)
             return Slot(x, origin_x + outline.right, origin_y + outline.top)
         return handler

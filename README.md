@@ -164,7 +164,7 @@ which installs what is missing and runs `make test`.
 | `circuits/` | one SPICE subcircuit a block: `ota`, `integrator1`, `bootswitch`, `integrator2`, `comparator`, `clockgen`, `biasgen`, and the top level `modulator` |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors and one for each project check |
 | `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing |
-| `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone), the locked limits, `pending` |
+| `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone, with their corners in `drawn/corners.toml`), the locked limits, `pending` |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | `renda.py`, the klayout.db script that draws `ota` and `integrator1` into `build/layout/` |
 | `doc/` | `design_review.rst` (plan review and the run that covers each fault), `failures.rst`, `crossings.rst`, layout pictures |
