@@ -11,8 +11,8 @@ all: modulator
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# What CI runs: the layout, every configuration in signoff/, then the measurement tests
-test: layout
+# What CI runs: the layout and its extracted netlists, every configuration in signoff/, then the tests
+test: extracted
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -43,3 +43,11 @@ crossings:
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/renda.py
+
+# Their extracted netlists, with parallel fingers merged for the benches of signoff/renda.toml
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/ota.toml ota
+	signoff extract signoff/integrator1.toml integrator1
+	python3 -m renda.fingers build/extracted/ota.spice build/extracted/ota_merged.spice
+	python3 -m renda.fingers build/extracted/integrator1.spice build/extracted/integrator1_merged.spice

@@ -93,12 +93,15 @@ er2 r2 0 vol='cf(v(xb.bn), v(xb.sn), v(xb.xn)) - cf(v(xb.bp), v(xb.sp), v(xb.xp)
 
 * OTA ALONE
 * Inputs held at AC and bias noiseless, so that all of its output noise is the OTA's own.
+* It is built from the OTA's core and CMFB subcircuits, because its input pair is read by
+* instance name and an extracted OTA renumbers its devices.
 iro vdd ib1o 20u
-xo oxn oxp o1p o1n vocm off on on off off ib1o orbp orbn vdd 0 ota
+xo oxn oxp o1p o1n ocmc ovbn ib1o orbp orbn vdd 0 ota_core
+xoc o1p o1n ocmc vocm ovbn off on on off off vdd 0 ota_cmfb
 xrop vdd orbp 0 rppd w=0.5u l=27u
 xron orbn 0 0 rppd w=0.5u l=27u
-elo1 elo1 0 vol='v(xo.vbn)+5*((v(o1p)+v(o1n))/2-v(vocm))'
-llo1 elo1 xo.cmc 1e12
+elo1 elo1 0 vol='v(ovbn)+5*((v(o1p)+v(o1n))/2-v(vocm))'
+llo1 elo1 ocmc 1e12
 exo1 exo1 0 vol='v(vcmi)+0.5*(v(o1p)-v(o1n))'
 exo2 exo2 0 vol='v(vcmi)-0.5*(v(o1p)-v(o1n))'
 lxo1 exo1 oxp 1e12
@@ -128,21 +131,9 @@ alterparam coff = $coff_value
 alterparam cdrive = 1e-21
 reset
 
-* P1 SAMPLE AND THE S SWITCH'S SHARE
-noise v(r1) vinp dec 10 1e6 1e11 1
+* SAMPLES
+noise v(r1) vinp dec 10 1e6 1e11
 set r1_total = "$&onoise_total"
-* ngspice gives a device's integrated noise a name that cannot be read back, so its density is
-* integrated here between points as a power law, as ngspice itself does.
-setplot previous
-let n = length(frequency)
-let density = onoise_n.xa.xmshp.nsg13_lv_nmos^2 + onoise_n.xa.xmshn.nsg13_lv_nmos^2
-let ratio = frequency[1,n-1]/frequency[0,n-2]
-let slope = ln(density[1,n-1]/density[0,n-2])/ln(ratio) + 1
-let piece = density[0,n-2]*frequency[0,n-2]/slope*(ratio^slope - 1)
-let s_total = sqrt(mean(piece)*length(piece))
-set s_total = "$&s_total"
-
-* OTHER SAMPLES
 noise v(r2) vinp dec 10 1e6 1e11
 set r2_total = "$&onoise_total"
 noise v(xa.bp, xa.bn) vinp dec 10 1e6 1e11
@@ -153,6 +144,26 @@ noise v(xa.xp, xa.xn) vinp dec 10 1e6 1e11
 set x1_total = "$&onoise_total"
 noise v(xb.xp, xb.xn) vinp dec 10 1e6 1e11
 set x2_total = "$&onoise_total"
+
+* S SWITCH'S SHARE
+* An extracted netlist renumbers the switch, so its share is bounded instead. The whole noise at S
+* on side P, weighted at each frequency by the readout's response to S, is taken for each side.
+* The product is integrated between points as a power law, as ngspice itself does.
+alter vinp acmag=0
+alter vsa acmag=1
+ac dec 10 1e6 1e11
+let weight = mag(v(r1p))^2
+set weight_plot = $curplot
+alter vsa acmag=0
+noise v(xa.sp) vinp dec 10 1e6 1e11
+setplot previous
+let density = 2*onoise_spectrum^2*{$weight_plot}.weight
+let n = length(frequency)
+let ratio = real(frequency[1,n-1]/frequency[0,n-2])
+let slope = ln(density[1,n-1]/density[0,n-2])/ln(ratio) + 1
+let piece = density[0,n-2]*real(frequency[0,n-2])/slope*(ratio^slope - 1)
+let s_total = sqrt(mean(piece)*length(piece))
+set s_total = "$&s_total"
 
 * CHECKS
 * vxap moves X against the OTA input by 1 mV, which must move R1 by k mV. vsa moves S by 1 mV on
@@ -171,7 +182,7 @@ set check_s = "$&check_s"
 alterparam ota_alone = 1
 reset
 noise v(o1p, o1n) vinp lin 1 20e6 20e6 1
-let factor = onoise_spectrum^2/(onoise_n.xo.xcore.xmain.xm1.nsg13_lv_pmos^2 + onoise_n.xo.xcore.xmain.xm2.nsg13_lv_pmos^2)
+let factor = onoise_spectrum^2/(onoise_n.xo.xmain.xm1.nsg13_lv_pmos^2 + onoise_n.xo.xmain.xm2.nsg13_lv_pmos^2)
 set factor = "$&factor"
 
 * FIGURES

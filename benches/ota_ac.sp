@@ -7,6 +7,10 @@ OTA loop gain in both integrators, common-mode loops and output swing
 * DC point of nodes that are floating in the real circuit and are open at every AC frequency used. The
 * controlled sources that close those DC loops are clamped to a sane range, because with the boosted
 * OTA's gain an unclamped loop let the operating point wander to rail states and fail.
+* The three differential loops use the whole ota cell with its clocks held, so they take the drawn
+* OTA once it is extracted. Their CMC node is reached inside the cell. The common-mode, booster and
+* swing copies are built from the OTA's subcircuits, because their loops open inside the cell, so
+* they stay on the schematic.
 
 .param vcmi=0.30
 vdd vdd 0 {vdd}
@@ -19,10 +23,9 @@ vof off 0 0
 * INT1, INTEGRATE PHASE (P2), DIFFERENTIAL LOOP
 vdd1 vdd1 0 {vdd}
 ir1 vdd1 ir1 20u
-xo1 a1xn a1xp a1op a1on a1cmc a1vbn ir1 o1rbp o1rbn vdd1 0 ota_core
+xo1 a1xn a1xp a1op a1on vocm off on on off off ir1 o1rbp o1rbn vdd1 0 ota
 xro1p vdd1 o1rbp 0 rppd w=0.5u l=27u
 xro1n o1rbn 0 0 rppd w=0.5u l=27u
-xc1 a1op a1on a1cmc vocm a1vbn off on on off off vdd 0 ota_cmfb
 via1p a1xp a1yp dc 0 ac 0.5
 via1n a1xn a1yn dc 0 ac -0.5
 iia1p 0 a1xp dc 0 ac 0
@@ -33,8 +36,8 @@ ex1p a1dp 0 vol='min(max(0.30+0.5*(v(a1op)-v(a1on)), 0), 0.6)'
 ex1n a1dn 0 vol='min(max(0.30-0.5*(v(a1op)-v(a1on)), 0), 0.6)'
 lx1p a1dp a1xp 1e12
 lx1n a1dn a1xn 1e12
-em1 a1md 0 vol='min(max(v(a1vbn)+5*((v(a1op)+v(a1on))/2-0.5*{vdd}), 0), {vdd})'
-lm1 a1md a1cmc 1e12
+em1 a1md 0 vol='min(max(v(xo1.vbn)+5*((v(a1op)+v(a1on))/2-0.5*{vdd}), 0), {vdd})'
+lm1 a1md xo1.cmc 1e12
 xcoff1p a1sp a1yp cap_cmim w=28.2u l=28.2u
 xcoff1n a1sn a1yn cap_cmim w=28.2u l=28.2u
 xcs1p a1sp a1bp cap_cmim w=25.8u l=25.8u
@@ -59,10 +62,9 @@ xw1n a1on 0 cap_cmim w=3.7u l=3.7u
 * INT1, OFFSET-STORAGE PHASE (P1), DIFFERENTIAL LOOP
 vdd3 vdd3 0 {vdd}
 ir3 vdd3 ir3 20u
-xo3 a3xn a3xp a3op a3on a3cmc a3vbn ir3 o3rbp o3rbn vdd3 0 ota_core
+xo3 a3xn a3xp a3op a3on vocm on off off on off ir3 o3rbp o3rbn vdd3 0 ota
 xro3p vdd3 o3rbp 0 rppd w=0.5u l=27u
 xro3n o3rbn 0 0 rppd w=0.5u l=27u
-xc3 a3op a3on a3cmc vocm a3vbn on off off on off vdd 0 ota_cmfb
 via3p a3xp a3yp dc 0 ac 0.5
 via3n a3xn a3yn dc 0 ac -0.5
 iia3p 0 a3xp dc 0 ac 0
@@ -71,8 +73,8 @@ ex3p a3dp 0 vol='min(max(0.30+0.5*(v(a3op)-v(a3on)), 0), 0.6)'
 ex3n a3dn 0 vol='min(max(0.30-0.5*(v(a3op)-v(a3on)), 0), 0.6)'
 lx3p a3dp a3xp 1e12
 lx3n a3dn a3xn 1e12
-em3 a3md 0 vol='min(max(v(a3vbn)+5*((v(a3op)+v(a3on))/2-0.5*{vdd}), 0), {vdd})'
-lm3 a3md a3cmc 1e12
+em3 a3md 0 vol='min(max(v(xo3.vbn)+5*((v(a3op)+v(a3on))/2-0.5*{vdd}), 0), {vdd})'
+lm3 a3md xo3.cmc 1e12
 lf3p a3fp vcmi 1e12
 lf3n a3fn vcmi 1e12
 lc3p a3cp vcmi 1e12
@@ -101,10 +103,9 @@ xw3n a3on 0 cap_cmim w=3.7u l=3.7u
 * INT2, INTEGRATE PHASE (P2), DIFFERENTIAL LOOP
 vdd2 vdd2 0 {vdd}
 ir2 vdd2 ir2 5u
-xo2 a2xn a2xp a2op a2on a2cmc a2vbn ir2 o2rbp o2rbn vdd2 0 ota_core
+xo2 a2xn a2xp a2op a2on vocm off on on off off ir2 o2rbp o2rbn vdd2 0 ota
 xro2p vdd2 o2rbp 0 rppd w=0.5u l=108u
 xro2n o2rbn 0 0 rppd w=0.5u l=108u
-xc2 a2op a2on a2cmc vocm a2vbn off on on off off vdd 0 ota_cmfb
 via2p a2xp a2yp dc 0 ac 0.5
 via2n a2xn a2yn dc 0 ac -0.5
 iia2p 0 a2xp dc 0 ac 0
@@ -113,8 +114,8 @@ ex2p a2dp 0 vol='min(max(0.30+0.5*(v(a2op)-v(a2on)), 0), 0.6)'
 ex2n a2dn 0 vol='min(max(0.30-0.5*(v(a2op)-v(a2on)), 0), 0.6)'
 lx2p a2dp a2xp 1e12
 lx2n a2dn a2xn 1e12
-em2 a2md 0 vol='min(max(v(a2vbn)+5*((v(a2op)+v(a2on))/2-0.5*{vdd}), 0), {vdd})'
-lm2 a2md a2cmc 1e12
+em2 a2md 0 vol='min(max(v(xo2.vbn)+5*((v(a2op)+v(a2on))/2-0.5*{vdd}), 0), {vdd})'
+lm2 a2md xo2.cmc 1e12
 xcf2p a2yp a2op cap_cmim w=16.3u l=16.3u
 xcf2n a2yn a2on cap_cmim w=16.3u l=16.3u
 xsi2p a2yp vdd a2tp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -93,13 +93,35 @@ Extracted first integrator with a slow tail
    VDD and VSS kept it settles in 13.0 ns, so the tail comes from coupling between nets. Every net
    runs on its own track of one long Metal2 bus, and the two sides sit next to each other: FN to FP
    132 fF, OUTN to OUTP 129 fF, SN to SP 73 fF, OUTN to FP 62 fF and SP to XN 47 fF. Which of these
-   couplings makes the tail was not isolated. The fix planned is a shield track between the two
-   sides' nets and a shorter bus.
+   couplings makes the tail was not isolated.
 
    The drawn ``ota`` costs settling time as well. With only its extracted netlist in place,
    ``settle`` at tt reads 17.3 ns. Its folding nodes carry 111 to 112 fF of wiring and its outputs
-   108 to 115 fF, and this run was not split further into causes. Until both cells are redrawn, the
-   benches of ``signoff/renda.toml`` stay on the schematics.
+   108 to 115 fF, and this run was not split further into causes.
+
+   The second cut groups each side's nets. In every column channel of the array the P-side tracks
+   come first, then a VSS shield, then the N-side tracks in mirror order, and the bus takes the P
+   side, VSS, the shared nets, VDD and the N side, with the lower bus in reverse so that the two
+   buses meet on the same side. The switches on X, S, F and K sit at the left end of the device
+   row, and those nets get 0.2 um tracks with a track's room on each side. The worst cross-side
+   coupling fell to 20 fF (OUTN to OUTP) and 18 fF (FN to FP). ``settle`` of
+   ``signoff/integrator1.toml`` then reads 27.0, 33.1, 36.9 and 27.8 ns at tt, ss_cold, ss_hot and
+   ff_hot. Copies of the tt run with parts of the wiring changed show where the rest goes: every
+   capacitor to ground instead of between nets gives 22.5 ns, and removing X's share from that
+   gives 17.4 ns, S and F's 20.1 ns, and the outputs' 20.3 ns. The OTA input X carries 204 to
+   240 fF of wiring, most of it on the 400 um run of the lower bus from the Coff units to the
+   OTA and on the detour through the upper bus to the K and reset switches. The next cut needs a
+   compact floor plan with the OTA beside the Coff units. The row stays open after two attempts.
+
+Systematic offset of the drawn first integrator
+   With the merged extracted netlists in ``signoff/renda.toml``, ``offset`` at tt read 4.05 and
+   4.20 mV on two mismatch samples, against a 3-sigma band of -0.95 to 0.82 mV on the schematic.
+   The offset is systematic. The two sides are not drawn alike: X carries 75 fF to VSS on side P
+   and 93 fF on side N, the bottom plates 56 and 93 fF, and the drawn ``ota`` gives OUTN 41 fF
+   more to VDD and 24 fF more to VOCM than OUTP. The likely path is the charge that the P1 switches
+   release onto two X nodes of unequal capacitance, but no run has isolated it. A layout in which
+   each side is the mirror image of the other is the fix, and ``int1_offset`` stays open until it
+   is drawn.
 
 Attempts at the rows still missed
 ---------------------------------

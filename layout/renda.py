@@ -578,8 +578,9 @@ class Sheet:
     Pins above drop on Metal3 to an upper bus and pins below rise on Metal4 to a lower bus, so
     the two never cross. A net on both buses is joined by a Metal4 riser left of every pin."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, spaced=()):
         self.cell = cell
+        self.spaced = set(spaced)  # high-impedance nets: a narrow track with a track's room each side
         self.above = []  # net, x, y
         self.below = []
         self.exports = []  # net, x, y_end
@@ -598,20 +599,36 @@ class Sheet:
     def export(self, net, x, y_end):
         self.exports.append((net, x, y_end))
 
-    def draw(self, y_top, order, left=None):
-        """Tracks downward from y_top, upper bus first; returns the bottom of the lower bus."""
-        upper = list(dict.fromkeys([net for net in order if net not in {pin[0] for pin in self.below}]
+    def track(self, net):
+        """Width of a net's track and the room it takes."""
+        if net in ("VDD", "VSS"):
+            return SUPPLY_WIDTH, TRACK + SUPPLY_WIDTH
+        if net in self.spaced:
+            return 0.2, 2 * TRACK + 0.2
+        return 0.4, TRACK + 0.4
+
+    def draw(self, y_top, order, left=None, labelled=None, mirror=False):
+        """Tracks downward from y_top, upper bus first; returns the bottom of the lower bus.
+
+        Nets take tracks in the given order, then in pin order; with mirror, the lower bus takes
+        them in reverse, so that the nets on either side of the gap come from one end of order.
+        With left given, the nets in labelled (all of order if None) run to the left edge."""
+        labelled = set(order if labelled is None else labelled)
+        above = {pin[0] for pin in self.above + self.exports}
+        below = {pin[0] for pin in self.below}
+        upper = list(dict.fromkeys([net for net in order if net in above or net not in below]
                                    + [pin[0] for pin in self.above + self.exports]))
-        lower = list(dict.fromkeys([net for net in order if net in {pin[0] for pin in self.below}]
-                                   + [pin[0] for pin in self.below]))
+        lower = list(dict.fromkeys([net for net in order if net in below] + [pin[0] for pin in self.below]))
+        if mirror:
+            lower = lower[::-1]
         y = y_top
         lower_tracks = {}
         for nets, tracks in ((upper, self.tracks), (lower, lower_tracks)):
             for net in nets:
-                width = SUPPLY_WIDTH if net in ("VDD", "VSS") else 0.4
-                y -= TRACK / 2 + width / 2
+                width, room = self.track(net)
+                y -= room / 2
                 tracks[net] = (y, width)
-                y -= TRACK / 2 + width / 2
+                y -= room / 2
             y -= TRACK
         xs = {}
         for net, x, _ in self.above + self.exports:
@@ -633,7 +650,7 @@ class Sheet:
             for net, (y_track, width) in tracks.items():
                 points = points_of.get(net, [])
                 x1 = min(points) if points else self.left
-                if left is not None and net in order:
+                if left is not None and net in labelled:
                     x1 = self.left
                 x2 = max(points) if points else x1 + 2.0
                 wire(self.cell, 2, x1 - 0.3, y_track, x2 + 0.3, y_track, width)
@@ -843,6 +860,11 @@ CAP_GROUPS = [
     ("Cls", ("KP", "LP"), ("KN", "LN")),
     ("Cf", ("FP", "OUTP"), ("FN", "OUTN")),
 ]
+# Each side's plates from the most sensitive (the OTA input X, then the summing nodes) to the
+# driven ones (bottom plates, outputs), so that the two sides' driven nets meet at the shield
+SIDE_P = ["XP", "SP", "FP", "KP", "LP", "BP", "OUTP"]
+SIDE_N = [net[:-1] + "N" for net in SIDE_P]
+SHIELD = "VSS"  # between the two sides' tracks, so that no P-side net runs beside an N-side one
 ARRAY_ROWS = 7
 ARRAY_COLUMNS = 12
 UNIT = 11.5
@@ -912,13 +934,17 @@ def draw_array(sheet, counts, x0, y0):
     layout = cell.layout()
     unit_cell = pcell(layout, "cmim", {"w": size(UNIT), "l": size(UNIT)})
 
-    # columns and their channels
+    # columns and their channels: P-side tracks, a shield, then the N-side tracks in mirror order
     channel_nets = []
     for column in range(ARRAY_COLUMNS):
         nets = set()
         for row in range(ARRAY_ROWS):
             nets.update(units[(row, column)])
-        channel_nets.append(sorted(nets))
+        if not nets <= set(SIDE_P + SIDE_N):
+            raise RuntimeError(f"plates {sorted(nets - set(SIDE_P + SIDE_N))} belong to no side")
+        side_p = [net for net in SIDE_P if net in nets]
+        side_n = [net for net in SIDE_N if net in nets]
+        channel_nets.append(side_p + [SHIELD] + side_n[::-1])
     column_x = [x0]
     x = x0 + UNIT_PITCH
     channel_x = []
@@ -947,9 +973,12 @@ def draw_array(sheet, counts, x0, y0):
             box(cell, METAL[5], x + 11.5, y + 2.2, x_bottom + 0.31, y + 2.8)
             via_stack(cell, x_bottom, y + 2.5, 4, 5)
 
-    # column tracks
+    # column tracks; the shield runs from the lowest active row to the bus
     for column in range(ARRAY_COLUMNS):
         for net, x in channel_x[column].items():
+            if net == SHIELD:
+                sheet.pin_below(net, x, row_y[1])
+                continue
             rows = [row for row in range(ARRAY_ROWS) if net in units[(row, column)]]
             low = row_y[min(rows) + 1]
             offset = 2.5 if units[(min(rows), column)][1] == net else 8.5
@@ -1064,8 +1093,12 @@ def draw_integrator1(layout, ota_cell):
     switches = [device for device in devices if device[2] == "bootswitch"]
     others = [device for device in devices if device[2] not in ("cap_cmim", "ota", "bootswitch")]
 
+    # the switches on the high-impedance nets sit nearest the risers at the left end of the bus
+    quiet = {net for net in SIDE_P + SIDE_N if net[:-1] in ("X", "S", "F", "K")}
+    others.sort(key=lambda device: 0 if quiet & set(device[1]) else 1 if set(SIDE_P + SIDE_N) & set(device[1]) else 2)
+
     cell = layout.create_cell("integrator1")
-    sheet = Sheet(cell)
+    sheet = Sheet(cell, spaced=quiet)
     boot_cell, boot_pins, boot_bottom = draw_bootswitch(layout)
 
     # capacitor array and OTA below the bus
@@ -1083,8 +1116,7 @@ def draw_integrator1(layout, ota_cell):
     # switches and gates above the bus
     upper = set(INTEGRATOR1_PORTS) | {net for device in switches + others for net in device[1]}
     lower = {net for device in caps + [ota] for net in device[1]}
-    bus_height = sum(TRACK + (SUPPLY_WIDTH if net in ("VDD", "VSS") else 0.4)
-                     for nets in (upper, lower) for net in nets) + 2 * TRACK
+    bus_height = sum(sheet.track(net)[1] for nets in (upper, lower) for net in nets) + 2 * TRACK
     bus_top = lower_top + 3.0 + bus_height
     row_y = bus_top + 3.0
 
@@ -1101,7 +1133,14 @@ def draw_integrator1(layout, ota_cell):
 
     handlers = {name: switch_handler(name, nets) for name, nets, _, _ in switches}
     draw_devices(sheet, switches[:1] + others + switches[1:], 0.0, row_y, handlers)
-    bottom = sheet.draw(bus_top, ["VDD", "VSS"] + INTEGRATOR1_PORTS, left=-2.0)
+    # bus order: the P side, VSS, the shared nets, VDD, then the N side in mirror order, so that
+    # no track of one side runs beside a track of the other
+    side_p = ["INP"] + SIDE_P
+    side_n = ["INN"] + SIDE_N
+    every = dict.fromkeys(INTEGRATOR1_PORTS + [net for device in devices for net in device[1]])
+    shared = [net for net in every if net not in side_p + side_n + ["VDD", "VSS"]]
+    order = side_p + ["VSS"] + shared + ["VDD"] + side_n[::-1]
+    bottom = sheet.draw(bus_top, order, left=-2.0, labelled=INTEGRATOR1_PORTS, mirror=True)
     if bottom < lower_top + 1.0:
         raise RuntimeError("the bus runs into the array")
 

@@ -122,7 +122,7 @@ CPU-minutes. By the single-run times above, the twelve modulator runs take about
 | Cell | Size | Contents |
 |---|---|---|
 | `ota` | 256.2 x 121.7 um (31,180 um²) | OTA, four boosters, bias and CMFB. Input pair ABBA, sinks, top sources and cascodes interdigitated |
-| `integrator1` | 759.2 x 296.3 um (224,960 um²) | `ota` placed, two bootstrapped switches in isolated p-wells, every other switch, the gates, and 84 units of 0.2 pF in common centroid inside a ring of 42 dummies |
+| `integrator1` | 759.2 x 309.1 um (234,680 um²) | `ota` placed, two bootstrapped switches in isolated p-wells, every other switch, the gates, and 84 units of 0.2 pF in common centroid inside a ring of 42 dummies. Each side's tracks are grouped, with a VSS shield between the sides |
 
 ![ota](doc/layout_ota.png)
 
@@ -131,11 +131,32 @@ CPU-minutes. By the single-run times above, the twelve modulator runs take about
 Each cell has its own configuration of kind analog, which runs DRC, LVS and capacitance-only
 extraction, and judges one row on the extracted cell alone: `signoff/ota.toml` the OTA's DC gain
 under the stage-one load with its own CMFB clocked (`ota_gain`), and `signoff/integrator1.toml` the
-full-scale settling of stage one (`settle`). The benches of `signoff/renda.toml` still simulate the
-schematics. On this first cut the extracted `integrator1` settles in 89.8 ns at tt (61.9 to 134.8 ns over
-the corners) against 11.6 ns on the schematic, from coupling between the two sides' tracks of its routing bus, and `ota_ac` builds
-the OTA from its sub-blocks, so it cannot take an extracted `ota` yet. Both are open in
-`signoff/pending` and described in `doc/failures.rst`.
+full-scale settling of stage one (`settle`). Both simulate Magic's netlist as signoff extracts it.
+
+`signoff/renda.toml` lists both cells with their layouts, so every bench that contains `ota` or
+`integrator1` simulates them extracted, stage two's OTA included. `make extracted` (which `make test`
+runs) extracts both cells with `signoff extract` and then merges the parallel fingers that Magic
+extracts one by one into single devices with `ng` (`renda/fingers.py`). Every capacitor is kept. The
+merged netlists are what `renda.toml` names as `extracted`, and signoff's own pex check compares them
+with Magic's. The merge halves the simulation time, and on the same layout at tt it moved the
+figures as below.
+
+| Bench | Figure | Magic's netlist | Merged |
+|---|---|---|---|
+| `settle` | settle_ns | 26.99 ns | 26.67 ns |
+| `ota_ac` | pm_int1_deg, pm_int2_deg | 85.2, 89.7 deg | 84.4, 88.8 deg |
+| `ota_ac` | cin_ff | 82.4 fF | 71.6 fF |
+| `ota_ac` | boost_ugf_ratio | 1.03 | 0.90 |
+| `noise` | thermal_snr_db | 77.69 dB | 77.33 dB |
+| `ota_start` | boost_error_mv | 5.91 mV | 5.87 mV |
+| CPU a run | `settle`, `ota_ac`, `noise` | 112, 115, 83 s | 61, 49, 36 s |
+
+The `ota_ac` differential loops use the whole `ota` cell, so they are extracted; its common-mode,
+booster and swing copies are built from the OTA's subcircuits and stay on the schematic. The
+`noise` bench reads the OTA's noise factor on a schematic copy for the same reason. The drawn
+`integrator1` still settles slowly (27.0 to 36.9 ns), and its two sides are not drawn alike, which
+gives a systematic offset of about 4 mV. Both are open in `signoff/pending` and described in
+`doc/failures.rst`.
 
 ## Set-up
 
@@ -163,7 +184,7 @@ which installs what is missing and runs `make test`.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `integrator1`, `bootswitch`, `integrator2`, `comparator`, `clockgen`, `biasgen`, and the top level `modulator` |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors and one for each project check |
-| `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing |
+| `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing; `fingers.py` merges the parallel fingers of an extracted netlist |
 | `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone, with their corners in `drawn/corners.toml`), the locked limits, `pending` |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | `renda.py`, the klayout.db script that draws `ota` and `integrator1` into `build/layout/` |
