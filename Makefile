@@ -1,7 +1,7 @@
 CONFIG := signoff/renda.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
-BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator
+BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator logic
 
 .PHONY: all test $(BENCHES)
 

@@ -58,13 +58,17 @@ case, its severity, the fix taken into the architecture, and the test or run tha
        may take 10 us to start.
      - blocks power-on calibration on transistors
      - Calibration holds RST and CAL for 256 clocks after its own reset.
-     - Not yet built. The power-up run and the logic bench come with the calibration logic.
+     - Bench ``logic`` checks that RST and CAL are held for exactly 256 clocks after reset and that
+       the first averaged word's window starts after RST falls. The transistor power-up run at
+       ss_cold with RST and CAL from the RTL is not built yet.
    * - R7
      - Beyond 0.85 V differential the loop overloads, and an all-ones bitstream wraps to -2048 in
        12 bits.
      - degrades margin, sign-flipped reading at full scale
      - 0/1 coding in the CIC, outputs saturated after the subtraction, accurate range stated as +-0.8 V.
-     - Not yet built. The logic bench with all-ones and all-zeros streams comes with the logic.
+     - Bench ``logic``: all-ones and all-zeros streams after a stored offset of +1 mV and -1 mV read
+       2047 and -2048 where they saturate, and never take the wrong sign. The model's DC sweep to
+       +-1.0 V comes with the model.
    * - R8
      - The bootstrapped input switch drove its gate to Vin + VDD while the plate still held VREFN, so
        Vg - Vd reached 1.7 to 2.3 V at turn-on.

@@ -9,15 +9,15 @@ noise are stored on a capacitor in one phase and cancelled in the next.
 
 This release holds the whole modulator on transistors: both integrators on one folded-cascode OTA
 with gain-boosted cascodes, the comparator, the clock generator and the bias generator. The OTA and
-the first integrator are drawn as a first cut that passes DRC and LVS. The decimator, the calibration
-logic and the real-number model are not built yet.
+the first integrator are drawn, pass DRC and LVS, and are simulated extracted in every bench that
+contains them. The sinc3 decimator and the calibration logic are in RTL with a self-checking bench.
 
 ```
             +-------------+    +-------------+    +------------+  DOUT  +-------+   +-------------+
 INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 |-->| calibration |--> DATA
             | CDS, 0.2    |x1  | ping-pong,  |x2  | StrongARM, |   |    | D=64  |   | 16-word avg |
             +-------------+    | 0.5 / 0.25  |    | SR latch   |   |    +-------+   +-------------+
-              ^  ^  ^          +-------------+    +------------+   |      (not built yet)
+              ^  ^  ^          +-------------+    +------------+   |       (rtl/, renda_digital)
               |  |  +---- DAC (VREFP/VREFN) <----------------------+
               |  +------- clockgen: P1 P1D P2 P2D and complements, EVEN, STROBE
               +---------- biasgen: IB1 IB2, VCMI, VOCM (TRIM[3:0] rhigh ladder)
@@ -158,6 +158,35 @@ booster and swing copies are built from the OTA's subcircuits and stay on the sc
 gives a systematic offset of about 4 mV. Both are open in `signoff/pending` and described in
 `doc/failures.rst`.
 
+## Logic
+
+`rtl/` holds the decimator and the calibration as synthesisable SystemVerilog, joined in
+`renda_digital`. The sinc3 is a CIC of order 3 with decimation 64 on 0/1 bits and a 19-bit word.
+After its reset the calibration holds RST for 256 clocks (four words) with CAL asserted, discards
+four words, sums sixteen and stores the sum as their mean with 4 fraction bits, releases CAL,
+discards four more words, and from the 29th word on subtracts the stored offset from every word.
+Both outputs are rounded and saturated after the subtraction, in two's complement with mid-scale at
+0.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 20 MHz sampling clock |
+| rst_n | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| dout | in | 1 | modulator bitstream, registered on the falling edge of clk |
+| rst | out | 1 | integrator reset to the modulator, high for 256 clocks after reset |
+| cal | out | 1 | calibration to the modulator, high for 1536 clocks after reset |
+| data | out | 16 | word after the offset subtraction, rounded and saturated to -32768 to 32767 |
+| data12 | out | 12 | the same word rounded to 12 bits, saturated to -2048 to 2047 |
+| valid | out | 1 | one-clock strobe for each word, from the 29th word on |
+
+`make logic` (or `signoff sim signoff/renda.toml logic`) compiles the RTL with
+`benches/logic_tb.sv` in Icarus. The bench compares every sinc3 word with a direct convolution by the
+190-tap kernel, checks the RST and CAL timing and the stored sum, drives all-ones and all-zeros
+streams after a stored offset of 1 mV of either sign, and counts unknown outputs after reset. It
+printed 1896 checks with no failure and no unknown output on commit 6b1d0e8. The planted fault
+`tests/faults/logic_unsigned_rounding.patch` declares the 12-bit word unsigned, and the bench then
+reports 308 failures.
+
 ## Set-up
 
 The project needs these tools on the machine:
@@ -165,16 +194,17 @@ The project needs these tools on the machine:
   is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models and their OSDI libraries under `$PDK_ROOT`.
 - python3 with numpy and pytest (CI installs both in `build/venv`).
+- Icarus Verilog (`iverilog`, `vvp`) for the logic bench.
 - KLayout's Python module with the kit's PCell library, for `make layout`. The Makefile takes
   `$PYTHON_EXE`, and CI installs the module in `build/venv` where that has none.
 
 Two commands do all the work:
 
     make          # the whole modulator at typical: ones density, integrator swings and power per input
-    make test     # what CI runs: the layout, signoff run on each configuration in signoff/, then pytest
+    make test     # what CI runs: the layout and its extraction, signoff run on each configuration, pytest
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
-bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator`. `make crossings`
+bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator logic`. `make crossings`
 runs each block's shortest bench at the crossings, outside CI. CI calls `.ci/run`,
 which installs what is missing and runs `make test`.
 
@@ -187,6 +217,7 @@ which installs what is missing and runs `make test`.
 | `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing; `fingers.py` merges the parallel fingers of an extracted netlist |
 | `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone, with their corners in `drawn/corners.toml`), the locked limits, `pending` |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `rtl/` | `sinc3`, `calibration` and the top `renda_digital`, synthesisable SystemVerilog |
 | `layout/` | `renda.py`, the klayout.db script that draws `ota` and `integrator1` into `build/layout/` |
 | `doc/` | `design_review.rst` (plan review and the run that covers each fault), `failures.rst`, `crossings.rst`, layout pictures |
 
