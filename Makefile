@@ -1,7 +1,7 @@
 CONFIG := signoff/renda.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
-BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator logic
+BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator model logic flow
 
 .PHONY: all test $(BENCHES)
 
@@ -38,6 +38,16 @@ crossings:
 	  signoff sim signoff/crossings/crossings.toml $$1 --corner $$2 -j 2 || status=1; \
 	done; \
 	exit $$status
+
+# The model's sweeps over offsets at vind = -0.5 V and over DC input, at the typical corner, outside CI
+.PHONY: sweeps
+sweeps:
+	signoff sim signoff/sweeps/sweeps.toml sweeps --corner $(CORNER)
+
+# Datasheet curves from the last run of make test; needs matplotlib
+.PHONY: datasheet
+datasheet:
+	python3 doc/plots.py --run "$(RUN)"
 
 # Drawn cells, written to build/layout
 .PHONY: layout

@@ -125,5 +125,10 @@ meas tran vbn_low min v(xint.xota.vbn) from=$&t2 to=$&tfinal
 let vbn_kick_mv = max(vbn_high-vbn_start, vbn_start-vbn_low)*1e3
 
 print settle_ns slew_ns linear_ns slew_v_per_us step_v error15_pct error22_pct vbn_kick_mv
+
+* WAVEFORM FOR THE DATASHEET
+let p2_start_ns = t2*1e9
+print p2_start_ns
+wrdata settle.txt x1 v(p2)
 .endc
 .end

@@ -45,7 +45,11 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - blocks model_agreement by chance
      - Agreement judged in points of the clock count, relative agreement as a stretch row, the model run
        without noise from the same reset and lead-in.
-     - Not yet built. The model and its sweep over comparator and int1 offsets come with the model.
+     - Rows model_agreement and model_agreement_relative (bench ``modulator``, every corner, vind =
+       -0.5, 0 and 0.5 V): the noise-free model runs from the transistor bench's reset and 16-clock
+       lead-in with the corner's gain, swing, settling and stage-one offset. ``make sweeps`` runs the
+       model at vind = -0.5 V over comparator offsets of -1, 0 and 1 mV and int1 offsets of -0.2, 0
+       and 0.2 mV and prints the nine counts, which the datasheet records.
    * - R5
      - CAL tied both Cs to INN, so the OTA input common mode followed a live pin. At INN = 0.25 V it
        rose to 0.51 V and left the tail 0.05 V at ss_cold.
@@ -67,8 +71,8 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - degrades margin, sign-flipped reading at full scale
      - 0/1 coding in the CIC, outputs saturated after the subtraction, accurate range stated as +-0.8 V.
      - Bench ``logic``: all-ones and all-zeros streams after a stored offset of +1 mV and -1 mV read
-       2047 and -2048 where they saturate, and never take the wrong sign. The model's DC sweep to
-       +-1.0 V comes with the model.
+       2047 and -2048 where they saturate, and never take the wrong sign. ``make sweeps`` runs the
+       model's DC sweep from -1.0 to 1.0 V after calibration, recorded in the datasheet.
    * - R8
      - The bootstrapped input switch drove its gate to Vin + VDD while the plate still held VREFN, so
        Vg - Vd reached 1.7 to 2.3 V at turn-on.

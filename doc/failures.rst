@@ -123,6 +123,26 @@ Systematic offset of the drawn first integrator
    each side is the mirror image of the other is the fix, and ``int1_offset`` stays open until it
    is drawn.
 
+A circuit fault that the model catches
+   The second planted circuit fault must make a model row fail. The model takes its gain, swing,
+   settling and noise from short decks on the corner's netlists, in which ``ota`` and
+   ``integrator1`` are the extracted cells, so a patch to a circuit file reaches the model only
+   through the blocks that are not drawn (``biasgen``, ``clockgen``, ``bootswitch``) and through the
+   swing copy of ``ota_core``, which is still the schematic. Three patches were run at tt on copies
+   of the model bench's own decks:
+
+   #. The tail of one NMOS booster tied off in ``ota_core`` (an unbiased booster): the operating
+      point of the whole gain deck failed, which stops the bench with an error and is no catch.
+   #. The tail of one PMOS booster tied off: the swing copy read 0.663 V against 0.877 V, still
+      above the 0.53 V that stage one reaches at -6 dBFS, so the model's SNDR does not move.
+   #. Two of the four 20 uA units of IB1 in ``biasgen`` left open: ``settle`` read an error of 14.7%
+      at 15 ns and 26.4% at 22 ns, which grows instead of decaying, and the model's settling fit
+      stops with an error on it.
+
+   The planted fault stays in ``signoff/pending`` as fault_model. A bias fault that leaves the OTA
+   working with less swing, or a model fit that carries a non-decaying error into the loop instead
+   of stopping, would both make it a catch.
+
 Attempts at the rows still missed
 ---------------------------------
 

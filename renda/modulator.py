@@ -1,11 +1,13 @@
-"""Post-processing of the modulator testbench: ones density, integrator swings."""
+"""Modulator bench: the whole loop on transistors, then the noise-free model on the same clocks."""
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from renda.density import ones_density
+from renda.model import BenchError, parameters, run_model, simulate, table
 from renda.waveform import peak_abs, read_wrdata, sample_at
 
 # timing of the modulator testbench
@@ -49,14 +51,53 @@ def measure(path, vdd, vind, vref):
     }
 
 
+def model_ones(path):
+    """Ones that the model gave at the counted rising edges, numbered from the first as the bench does."""
+    edges = table(path, 2)
+    first = RESET_CLOCKS + LEAD_IN_CLOCKS
+    counted = edges[(edges[:, 0] >= first) & (edges[:, 0] < first + COUNTED_CLOCKS)]
+    if counted.shape[0] != COUNTED_CLOCKS:
+        raise BenchError(f"the model gave {counted.shape[0]} of {COUNTED_CLOCKS} counted bits")
+    return int(counted[:, 1].sum())
+
+
+def agreement(ones, model, vind, vref):
+    difference = abs(ones - model) / COUNTED_CLOCKS
+    return {
+        "model_ones": model,
+        "model_agreement_pct": difference * 100,
+        "model_agreement_rel_pct": difference / ((1 + vind / vref) / 2) * 100,
+    }
+
+
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vind = float(os.environ["SIGNOFF_VIND"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    figures = measure(os.path.join(folder, "modulator.txt"), vdd, vind, vref)
-    for name, value in figures.items():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, vind, vref = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VIND", "VREF"))
+    except KeyError as missing:
+        print(f"modulator: {missing} is not set, so this is not a signoff run", file=sys.stderr)
+        return 1
+
+    try:
+        power = simulate("modulator", folder, header, netlist, ["power_mw"])
+        figures = measure(folder / "modulator.txt", vdd, vind, vref)
+
+        # NOISE-FREE MODEL
+        # Same reset and lead-in, with this corner's gain, swing, settling and stage-one offset. The
+        # comparator is the symmetric schematic here, so it has no offset of its own to carry over.
+        blocks = {name: simulate(name, folder, header, netlist) for name in ("model_ota", "settle", "offset")}
+        model = parameters(blocks) | {"VREF": vref, "DC_V": vind, "RESET_CLOCKS": RESET_CLOCKS,
+                                      "CLOCKS": RESET_CLOCKS + LEAD_IN_CLOCKS + COUNTED_CLOCKS + 2}
+        run_model(folder / "model", model)
+        figures |= agreement(figures["ones"], model_ones(folder / "model" / "dout.txt"), vind, vref)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"modulator: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in (power | blocks["model_ota"] | blocks["settle"] | blocks["offset"] | figures).items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
