@@ -167,13 +167,24 @@ set s_total = "$&s_total"
 
 * CHECKS
 * vxap moves X against the OTA input by 1 mV, which must move R1 by k mV. vsa moves S by 1 mV on
-* both sides at once, so it is read on side P alone, where it must move R1 by nothing. The points
-* are one DC sweep, because each then starts from the one before.
-dc vxap 0 1m 1m vsa 0 1m 1m
-let check_x = (v(r1)[1] - v(r1)[0])/1e-3
-let check_s = (v(r1p)[2] - v(r1p)[0])/1e-3
+* both sides at once, so it is read on side P alone, where it must move R1 by nothing. Each point
+* is an operating point of its own, because a DC sweep over them found no operating point on the
+* extracted cells at ss_cold.
+op
+let r1_base = v(r1)
+let r1p_base = v(r1p)
+set r1_base = "$&r1_base"
+set r1p_base = "$&r1p_base"
+alter vxap dc=1m
+op
+let check_x = (v(r1) - $r1_base)/1e-3
 set check_x = "$&check_x"
+alter vxap dc=0
+alter vsa dc=1m
+op
+let check_s = (v(r1p) - $r1p_base)/1e-3
 set check_s = "$&check_s"
+alter vsa dc=0
 
 * OTA NOISE FACTOR
 * Output noise of the OTA alone over its input pair's share at 20 MHz, which is well inside the

@@ -123,6 +123,31 @@ Systematic offset of the drawn first integrator
    each side is the mirror image of the other is the fix, and ``int1_offset`` stays open until it
    is drawn.
 
+Stage-one P1 error on the drawn first integrator
+   The clean-clone CI run of 9cb799f, the first with every bench on the merged extracted netlists at
+   every corner, read int1_x_error at 1.43 mV at ss_hot and 0.29 mV at ss_cold against 0.1 mV,
+   with 0.001 and 0.008 mV at tt and ff_hot. On the schematic it never exceeded 0.032 mV. The same
+   run read the offset band at -3.61 to 9.80 mV over 30 samples. The likely causes are the unequal
+   wiring of the two sides at X and the slow linear settling through X's 204 to 240 fF of wiring,
+   which at the slow corners would leave X short of the offset at the end of P1, but no run has
+   isolated them. The row stays open with the layout's other rows, first run.
+
+Noise checks on the extracted cells at ss_cold
+   In the same run ``noise`` stopped at ss_cold: the DC sweep of its two self-checks found no
+   operating point on the extracted cells, although every ``.noise`` run before it had converged.
+   Each check point is now an operating point of its own, and the run at ss_cold reads 80.02 dB
+   with check_x_ratio 0.9996 and check_s_mv 0.0003. At tt the figures did not move
+   (thermal_snr_db 77.325 dB, check_x_ratio 0.99952), and the run took 31 s in place of 36 s.
+
+Modulator stopped at VREFP on the extracted cells
+   In the clean-clone CI run of 9cb799f the ``modulator`` run at ss_cold and vind = -0.5 V stopped at
+   6.21 us with a timestep too small at VREFP, so density and both swings had no value there. Copies
+   of that run stopped at exactly the same instant without KLU and with gmin at 1e-15, and with the
+   default truncation error factor they stopped at 0.46 us. With 10 pF on each reference pin behind
+   the 20 ohm source the run completed in 21.6 CPU-minutes and read 65 ones (1.56% against 2%), with
+   int1_swing 0.519 V and int2_swing 0.369 V. A charge tolerance of 1e-15 C also passed the instant
+   but was slower, and it was stopped after 25 CPU-minutes. The bench keeps the decoupling.
+
 A circuit fault that the model catches
    The second planted circuit fault must make a model row fail. The model takes its gain, swing,
    settling and noise from short decks on the corner's netlists, in which ``ota`` and
@@ -139,9 +164,18 @@ A circuit fault that the model catches
       at 15 ns and 26.4% at 22 ns, which grows instead of decaying, and the model's settling fit
       stops with an error on it.
 
-   The planted fault stays in ``signoff/pending`` as fault_model. A bias fault that leaves the OTA
-   working with less swing, or a model fit that carries a non-decaying error into the loop instead
-   of stopping, would both make it a catch.
+   A fourth patch is the one planted, ``tests/faults/ota_bias_replica_width.patch``: the replica top
+   source MB2 of the OTA bias drawn 1 um wide instead of 10 um. On a copy of the gain deck at ff_hot
+   the swing copy read 0.358 V against 0.978 V, and the model run by hand with that swing gave
+   29.1 dB SNDR. Under the patch, though, ``signoff sim signoff/renda.toml model`` gives no value at
+   all, because signoff compares the schematic of every drawn cell with its extracted netlist and
+   refuses the netlist when they differ. That is a catch by signoff's own extraction check, not by
+   the model. The blocks that are not drawn reach the model only through settling and noise, and the
+   loop tolerates settling errors well: the model with 26.4% of each step left after 22 ns (the
+   half-IB1 case) still gave 71.4 dB against 73.1 dB with 5%. The agreement rows would catch a
+   broken loop, but a fault run there simulates twelve whole-modulator runs, about 250 CPU-minutes,
+   which CI cannot afford. The planted fault stays in the configuration and in ``signoff/pending``
+   as fault_model, a listed miss.
 
 Attempts at the rows still missed
 ---------------------------------
