@@ -11,12 +11,19 @@ all: modulator
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# What CI runs: the layout and its extracted netlists, every configuration in signoff/, then the tests
+# What CI runs: the layout and its extracted netlists, every configuration in signoff/, then the tests.
+# The configurations run side by side, so that the drawn cells' own runs overlap the long modulator
+# runs, and each one's output is printed whole once all have finished.
 test: extracted
-	@status=0; \
+	@status=0; pids=; mkdir -p build/test; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  cat build/test/$$(basename $$config .toml).log; \
 	done; \
 	python3 -m pytest -q tests || status=1; \
 	echo "OPEN ITEMS (signoff/pending)"; \
@@ -42,7 +49,12 @@ crossings:
 # The model's sweeps over offsets at vind = -0.5 V and over DC input, at the typical corner, outside CI
 .PHONY: sweeps
 sweeps:
-	signoff sim signoff/sweeps/sweeps.toml sweeps --corner $(CORNER)
+	signoff sim signoff/outside/outside.toml sweeps --corner $(CORNER)
+
+# The whole modulator powered up from 0 V at ss_cold with RST and CAL from the RTL, outside CI
+.PHONY: powerup
+powerup:
+	signoff sim signoff/outside/outside.toml powerup --corner ss_cold
 
 # Datasheet curves from the last run of make test; needs matplotlib
 .PHONY: datasheet

@@ -187,6 +187,57 @@ printed 1896 checks with no failure and no unknown output on commit 6b1d0e8. The
 `tests/faults/logic_unsigned_rounding.patch` declares the 12-bit word unsigned, and the bench then
 reports 308 failures.
 
+## Model
+
+`model/renda_model.sv` is a real-number SystemVerilog version of the loop equations,
+x1[n+1] = x1[n] + 0.2 (u[n] - v[n] Vref), x2[n+1] = x2[n] + 0.5 x1[n] - 0.25 v[n] Vref and
+v[n] = sign(x2[n]), with what the corner benches measure added to it:
+- each integrator's leak from the OTA's DC gain under its own load (`benches/model_ota.sp`);
+- incomplete settling of stage one, as slewing followed by one time constant, fitted to the error
+  that `settle` reads 15 and 22 ns after P2 starts;
+- clipping of both integrators at the OTA's swing at 40 dB gain (`benches/model_ota.sp`);
+- input-referred thermal noise from `.noise` (`benches/model_noise.sp`), an estimate, drawn from a
+  seeded Gaussian generator;
+- an injected stage-one offset and a comparator offset.
+
+`model/model_tb.sv` drives the model through the same `renda_digital` RTL and writes the bitstream,
+the sinc3 words and the calibrated words. Two command benches run it. At each corner the `model`
+bench (`renda/model.py`) simulates the three parameter decks on that corner's netlists, with `ota`
+and `integrator1` extracted, and then runs the model for a -6 dBFS sine of 16384 words after
+calibration (sndr_db on full-precision words, sndr12_db on 12-bit words), compares every sinc3 word
+with the numpy `renda.sinc3` on the same bitstream (sinc3_mismatch_words), and injects a 1 mV offset
+of each sign into a calibrated run (cal_residual_lsb, in 12-bit LSB). The `modulator` bench
+(`renda/modulator.py`) runs the transistor deck, then the gain, settling and offset decks, and then
+the noise-free model from the same reset and 16-clock lead-in. It prints the ones density, swings and
+power of the transistors and both agreement figures. No bench reads another bench's results.
+
+`make sweeps` runs the model at tt outside CI over comparator offsets of -1, 0 and 1 mV and int1
+offsets of -0.2, 0 and 0.2 mV at vind = -0.5 V, and over DC inputs from -1.0 to 1.0 V after
+calibration. The datasheet records both.
+
+`make powerup` runs the whole modulator on transistors at ss_cold with VDD ramped from 0 V in 1 us,
+and with RST and CAL driven by the RTL of `renda_digital` inside ngspice (d_cosim with Icarus,
+`renda/powerup.py` and `benches/powerup.sp`). It prints when RST falls, how far VCMI and VOCM still
+are from their final values at that moment, and the integrator peaks and ones density over the 40
+clocks after it, with CAL still asserted. Both of these runs are configured in
+`signoff/outside/outside.toml`.
+
+## Flow
+
+`flow/run.sh` runs the stock OpenROAD-flow-scripts flow (`$FLOW_HOME`, default `/opt/orfs/flow`) on
+`renda_digital` with `flow/config.mk` and `flow/constraint.sdc`: sg13g2_stdcell, a 50 ns clock,
+repair at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and a fixed router seed. It
+then times each corner in its own OpenROAD session on the routed design and its parasitics with a
+5% early and late derate, and runs the antenna check. It prints the worst setup and hold slack of
+both corners, the period, the derate, the detailed-route violations and the antenna violations. It
+is the `flow` command bench of `signoff/renda.toml`, and `make flow` runs it alone. The flow's own
+`make lvs` fails as installed, and signoff does not need it, so it is not run.
+
+On commit c4a0a4d, `signoff sim signoff/renda.toml flow` took 5 min 31 s of wall time and 5.6
+CPU-minutes with the flow on 2 cores. It placed 2060 cells (29,925 um², fill cells not counted) and
+read a setup slack of 12.96 ns (the DOUT input at the fast corner), a hold slack of 0.125 ns, no
+route violations and no antenna violations.
+
 ## Set-up
 
 The project needs these tools on the machine:
@@ -194,7 +245,10 @@ The project needs these tools on the machine:
   is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models and their OSDI libraries under `$PDK_ROOT`.
 - python3 with numpy and pytest (CI installs both in `build/venv`).
-- Icarus Verilog (`iverilog`, `vvp`) for the logic bench.
+- Icarus Verilog (`iverilog`, `vvp`) for the logic bench and the model.
+- OpenROAD-flow-scripts with the IHP SG13G2 platform, OpenROAD and Yosys with read_slang, for the
+  flow bench.
+- matplotlib, for `make datasheet` only, which CI does not run.
 - KLayout's Python module with the kit's PCell library, for `make layout`. The Makefile takes
   `$PYTHON_EXE`, and CI installs the module in `build/venv` where that has none.
 
@@ -204,8 +258,10 @@ Two commands do all the work:
     make test     # what CI runs: the layout and its extraction, signoff run on each configuration, pytest
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
-bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator logic`. `make crossings`
-runs each block's shortest bench at the crossings, outside CI. CI calls `.ci/run`,
+bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator model logic
+flow`. `make crossings` runs each block's shortest bench at the crossings, `make sweeps` the
+model's sweeps and `make powerup` the power-up run at ss_cold, all outside CI. `make datasheet RUN="..."` redraws the datasheet's curves from the
+run folders of the last `make test`. CI calls `.ci/run`,
 which installs what is missing and runs `make test`.
 
 ## Contents
@@ -214,12 +270,14 @@ which installs what is missing and runs `make test`.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `integrator1`, `bootswitch`, `integrator2`, `comparator`, `clockgen`, `biasgen`, and the top level `modulator` |
 | `benches/` | ngspice testbenches, one for each row of the specification on transistors and one for each project check |
-| `renda/` | numpy measurement code: ones density, SNDR, and the modulator bench's post-processing; `fingers.py` merges the parallel fingers of an extracted netlist |
-| `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone, with their corners in `drawn/corners.toml`), the locked limits, `pending` |
+| `renda/` | numpy measurement code: ones density, SNDR, the numpy sinc3, the `modulator`, `model` and sweep command benches; `fingers.py` merges the parallel fingers of an extracted netlist |
+| `model/` | the real-number model and its testbench around the RTL |
+| `flow/` | the flow script, its ORFS configuration and the SDC |
+| `signoff/` | `renda.toml` (benches, cells, faults, project checks), `ota.toml` and `integrator1.toml` (the drawn cells alone, with their corners in `drawn/corners.toml`), the locked limits, `pending`; `crossings/` and `outside/` hold the runs outside CI |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `rtl/` | `sinc3`, `calibration` and the top `renda_digital`, synthesisable SystemVerilog |
 | `layout/` | `renda.py`, the klayout.db script that draws `ota` and `integrator1` into `build/layout/` |
-| `doc/` | `design_review.rst` (plan review and the run that covers each fault), `failures.rst`, `crossings.rst`, layout pictures |
+| `doc/` | `datasheet.rst` and its curves, made by `plots.py`; `design_review.rst` (plan review and the run that covers each fault), `failures.rst`, `crossings.rst`, layout pictures |
 
 ## Top-level ports
 
