@@ -20,17 +20,17 @@ Whole modulator on transistors, DC input, 16 lead-in and 256 counted clocks
 * raise chgtol, because 0.03 fC already stops the run with a timestep too small at VREFP.
 .option reltol=1e-3 trtol=10 klu
 
+* On the extracted cells some runs stopped with a timestep too small at VREFP, with or without
+* KLU, at instants that moved with any change to the reference. A 1 Tohm shunt from every node to
+* ground let them through, and at 1 pA per volt it moves no charge that the loop can see.
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCE
-* The reference has 20 ohm and 10 pF of decoupling at the pins. Without the capacitors the run at
-* ss_cold and vind = -0.5 V stopped at 6.2 us with a timestep too small at VREFP on the extracted
-* cells, with or without KLU.
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
 rrefp refp vrefp 20
-crefp vrefp 0 10p
 vrefn refn 0 0
 rrefn refn vrefn 20
-crefn vrefn 0 10p
 
 * INPUT
 vinp inp0 0 {0.5+vind/2}

@@ -37,7 +37,10 @@ vclk clk1 0 pulse(0 1 {tfirst} 100p 100p {tclk/2-100p} {tclk})
 bclk clk0 0 v=v(vdd)*v(clk1)
 rclk clk0 clk 50
 vrstn rstn 0 pwl(0 0 {trst} 0 {trst+100p} 1)
-.model tologic adc_bridge(in_low=0.4 in_high=0.6)
+* One threshold for the logic's inputs: with a band between in_low and in_high, an edge that the
+* solver resolves finely passes through the unknown state, and the logic counts 0 to X and X to 1
+* as two rising edges.
+.model tologic adc_bridge(in_low=0.5 in_high=0.5)
 .model fromlogic dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 .model digital d_cosim simulation="ivlng" sim_args=["powerup_digital.vvp"]
 aclk [clk1 rstn doutn] [clk_d rstn_d dout_d] tologic

@@ -47,9 +47,10 @@ case, its severity, the fix taken into the architecture, and the test or run tha
        without noise from the same reset and lead-in.
      - Rows model_agreement and model_agreement_relative (bench ``modulator``, every corner, vind =
        -0.5, 0 and 0.5 V): the noise-free model runs from the transistor bench's reset and 16-clock
-       lead-in with the corner's gain, swing, settling and stage-one offset. ``make sweeps`` runs the
-       model at vind = -0.5 V over comparator offsets of -1, 0 and 1 mV and int1 offsets of -0.2, 0
-       and 0.2 mV and prints the nine counts, which the datasheet records.
+       lead-in with the corner's gain, swing and settling. ``make sweeps`` runs the model at
+       vind = -0.5 V over comparator offsets of -1, 0 and 1 mV and int1 offsets of -0.2, 0 and
+       0.2 mV and prints the nine counts, which the datasheet records. None moved a count, so the
+       agreement model takes no offset, which saves 15 CPU-minutes of CI.
    * - R5
      - CAL tied both Cs to INN, so the OTA input common mode followed a live pin. At INN = 0.25 V it
        rose to 0.51 V and left the tail 0.05 V at ss_cold.

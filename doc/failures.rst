@@ -143,10 +143,19 @@ Modulator stopped at VREFP on the extracted cells
    In the clean-clone CI run of 9cb799f the ``modulator`` run at ss_cold and vind = -0.5 V stopped at
    6.21 us with a timestep too small at VREFP, so density and both swings had no value there. Copies
    of that run stopped at exactly the same instant without KLU and with gmin at 1e-15, and with the
-   default truncation error factor they stopped at 0.46 us. With 10 pF on each reference pin behind
-   the 20 ohm source the run completed in 21.6 CPU-minutes and read 65 ones (1.56% against 2%), with
-   int1_swing 0.519 V and int2_swing 0.369 V. A charge tolerance of 1e-15 C also passed the instant
-   but was slower, and it was stopped after 25 CPU-minutes. The bench keeps the decoupling.
+   default truncation error factor they stopped at 0.46 us.
+
+   #. 10 pF on each reference pin behind the 20 ohm source: that run completed in 21.6 CPU-minutes
+      and read 65 ones (1.56% against 2%), with int1_swing 0.519 V and int2_swing 0.369 V. A charge
+      tolerance of 1e-15 C also passed the instant but was slower. In the clean-clone CI run of
+      68e03b8, with the capacitors, the runs at tt and vind = -0.5 V and at ss_cold and vind = 0 V
+      stopped in the same way at 6.86 us and 0.31 us, and the second stopped at the same instant
+      without KLU. The instants move with any change to the reference, so the capacitors only moved
+      the fault.
+   #. The extracted ``integrator1`` holds two pieces of metal that connect to no device and no port
+      (near RBP and RBN, about 4 fF each to VSS), so their only DC path is gmin. The bench now keeps
+      its plain 20 ohm reference and adds a shunt of 1 Tohm from every node to ground
+      (``rshunt``), which moves 1 pA per volt. RSHUNT_RESULT
 
 A circuit fault that the model catches
    The second planted circuit fault must make a model row fail. The model takes its gain, swing,

@@ -22,7 +22,6 @@ DECKS = {
     "model_ota": ["gain_int1_db", "gain_int2_db", "swing_v"],
     "settle": ["settle_ns", "slew_ns", "step_v", "error15_pct", "error22_pct"],
     "model_noise": ["p1_uv", "p2_uv", "inband_uv", "thermal_snr_db"],
-    "offset": ["offset_mv"],
 }
 SNDR_DECKS = ("model_ota", "settle", "model_noise")
 
@@ -170,15 +169,13 @@ def settling(early_pct, late_pct, step_v):
 
 
 def parameters(blocks):
-    """Model parameters from the block figures; without a noise or offset run the model has neither."""
+    """Model parameters from the block figures; without a noise run the model is noise-free."""
     ota, settle = blocks["model_ota"], blocks["settle"]
     found = {"GAIN_INT1_DB": ota["gain_int1_db"], "GAIN_INT2_DB": ota["gain_int2_db"], "SWING_V": ota["swing_v"]}
     found |= settling(settle["error15_pct"], settle["error22_pct"], settle["step_v"])
     if "model_noise" in blocks:
         # white over the Nyquist band, of which 1/OSR falls in band
         found["NOISE_UV"] = blocks["model_noise"]["inband_uv"] * math.sqrt(OSR)
-    if "offset" in blocks:
-        found["OFFSET_V"] = blocks["offset"]["offset_mv"] * 1e-3
     return found
 
 

@@ -84,9 +84,10 @@ def main():
         figures = measure(folder / "modulator.txt", vdd, vind, vref)
 
         # NOISE-FREE MODEL
-        # Same reset and lead-in, with this corner's gain, swing, settling and stage-one offset. The
-        # comparator is the symmetric schematic here, so it has no offset of its own to carry over.
-        blocks = {name: simulate(name, folder, header, netlist) for name in ("model_ota", "settle", "offset")}
+        # Same reset and lead-in, with this corner's gain, swing and settling. It takes no offset:
+        # the offset deck would add 75 CPU-seconds to each of the twelve runs, and offsets of 1 mV
+        # at the comparator and 0.2 mV at stage one moved no count in the model's sweep at tt.
+        blocks = {name: simulate(name, folder, header, netlist) for name in ("model_ota", "settle")}
         model = parameters(blocks) | {"VREF": vref, "DC_V": vind, "RESET_CLOCKS": RESET_CLOCKS,
                                       "CLOCKS": RESET_CLOCKS + LEAD_IN_CLOCKS + COUNTED_CLOCKS + 2}
         run_model(folder / "model", model)
@@ -95,7 +96,7 @@ def main():
         print(f"modulator: {error}", file=sys.stderr)
         return 1
 
-    for name, value in (power | blocks["model_ota"] | blocks["settle"] | blocks["offset"] | figures).items():
+    for name, value in (power | blocks["model_ota"] | blocks["settle"] | figures).items():
         print(f"{name} = {value:.6g}")
     return 0
 

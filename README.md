@@ -207,8 +207,8 @@ and `integrator1` extracted, and then runs the model for a -6 dBFS sine of 16384
 calibration (sndr_db on full-precision words, sndr12_db on 12-bit words), compares every sinc3 word
 with the numpy `renda.sinc3` on the same bitstream (sinc3_mismatch_words), and injects a 1 mV offset
 of each sign into a calibrated run (cal_residual_lsb, in 12-bit LSB). The `modulator` bench
-(`renda/modulator.py`) runs the transistor deck, then the gain, settling and offset decks, and then
-the noise-free model from the same reset and 16-clock lead-in. It prints the ones density, swings and
+(`renda/modulator.py`) runs the transistor deck, then the gain and settling decks, and then the
+noise-free model from the same reset and 16-clock lead-in, without offsets. It prints the ones density, swings and
 power of the transistors and both agreement figures. No bench reads another bench's results.
 
 `make sweeps` runs the model at tt outside CI over comparator offsets of -1, 0 and 1 mV and int1
