@@ -33,7 +33,7 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - Benches ``settle`` and ``ota_ac`` (pm_int1_deg) at every corner in CI, with the 24 um switch in
        the integrate loop.
    * - R3
-     - A 300 uA folded cascode slews 62.5 V/us per side and must also deliver Cs |u - Vref| in P2, so
+     - A 300 uA folded cascode slews 62.5 V/us per side and must also deliver Cs \|u - Vref\| in P2, so
        settling took 24 to 34 ns. A constant-gm reference on rhigh loses current at ss_cold.
      - blocks int1_settle at the slow corners
      - Stage-one OTA at 600 uA and stage-two OTA at 300 uA, reference on rppd.
@@ -64,8 +64,11 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - blocks power-on calibration on transistors
      - Calibration holds RST and CAL for 256 clocks after its own reset.
      - Bench ``logic`` checks that RST and CAL are held for exactly 256 clocks after reset and that
-       the first averaged word's window starts after RST falls. The transistor power-up run at
-       ss_cold with RST and CAL from the RTL is not built yet.
+       the first averaged word's window starts after RST falls. ``make powerup`` runs the whole
+       modulator at ss_cold from VDD = 0 V with RST and CAL from the RTL in d_cosim. Its one
+       complete run counted clock edges twice through a bridge with an unknown band, so RST fell
+       after 232 clocks, with VCMI and VOCM within 7.4 and 14.9 mV of their final values. The run
+       with one threshold had not finished at this release, so the item stays open.
    * - R7
      - Beyond 0.85 V differential the loop overloads, and an all-ones bitstream wraps to -2048 in
        12 bits.
@@ -161,7 +164,9 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - Caps of 20, 2 and 1.5 CPU-minutes a modulator run, offset sample and other run.
      - ``.ci/run`` prints its CPU time. Every short bench now meets its cap, and a modulator run takes
        18 to 20 CPU-minutes on single runs, at its cap. The clean-clone CI run of commit 2de7984
-       took 46 minutes on 8 cores and 290 CPU-minutes, above the aim of 240.
+       took 46 minutes on 8 cores and 290 CPU-minutes, above the aim of 240. With the drawn cells
+       extracted, the model, the flow and the agreement decks, the clean-clone CI run of 34c2e4b
+       took 61 min 44 s and 412.5 CPU-minutes, 1 min 44 s over the limit (still open).
    * - R18
      - The plan wrote Cf's charge as Cs[(B2 - B1) + k X1 - X2].
      - degrades margin

@@ -155,7 +155,11 @@ Modulator stopped at VREFP on the extracted cells
    #. The extracted ``integrator1`` holds two pieces of metal that connect to no device and no port
       (near RBP and RBN, about 4 fF each to VSS), so their only DC path is gmin. The bench now keeps
       its plain 20 ohm reference and adds a shunt of 1 Tohm from every node to ground
-      (``rshunt``), which moves 1 pA per volt. RSHUNT_RESULT
+      (``rshunt``), which moves 1 pA per volt. A copy of the run at ss_cold and 0 V with it ran well past
+      the 0.31 us where it had stopped (the copies at -0.5 V were ended after 15 CPU-minutes, before
+      their end), and in the clean-clone CI run of 34c2e4b all twelve runs completed. The counts stayed within one of the ideal (65, 127 to
+      128 and 191 ones), and the two agreement figures read 0 to 0.39%. The floating metal is still
+      in the layout and is to be removed at the next layout pass.
 
 A circuit fault that the model catches
    The second planted circuit fault must make a model row fail. The model takes its gain, swing,

@@ -10,7 +10,10 @@ noise are stored on a capacitor in one phase and cancelled in the next.
 This release holds the whole modulator on transistors: both integrators on one folded-cascode OTA
 with gain-boosted cascodes, the comparator, the clock generator and the bias generator. The OTA and
 the first integrator are drawn, pass DRC and LVS, and are simulated extracted in every bench that
-contains them. The sinc3 decimator and the calibration logic are in RTL with a self-checking bench.
+contains them. The sinc3 decimator and the calibration logic are in RTL with a self-checking bench
+and go through the stock OpenROAD flow at 20 MHz. A real-number model of the loop takes each
+corner's measured block behaviour into the long records (SNDR, calibration), and the datasheet is in
+`doc/datasheet.rst`.
 
 ```
             +-------------+    +-------------+    +------------+  DOUT  +-------+   +-------------+
@@ -25,37 +28,45 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 
 ## Results
 
-Every figure below is from the schematic with junction areas, simulated in ngspice 45, unless it says
-extracted. The drawn blocks (`ota`, `integrator1`) have no estimated wire loads, and the other blocks
-keep theirs. A clean-clone CI run is the run of `.ci/run` on that commit, and a line that names no
-run is from `signoff sim signoff/renda.toml BENCH --corner CORNER` on commit e03b1d0. The full table,
-with every corner, is in `build/signoff/renda/spec/table.md` after `make test`.
+Every figure below is from the clean-clone CI run of commit 34c2e4b, in which `ota` and `integrator1`
+are simulated from their drawn layout with capacitance-only extraction (extracted) and the other
+blocks from their schematics with junction areas and estimated wire loads. The model rows are the
+real-number model with each corner's block parameters, themselves simulated extracted. The corners
+are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C).
+The full table, with every corner, is in `build/signoff/renda/spec/table.md` after `make test`, and
+`doc/datasheet.rst` gives minimum, typical and maximum for each figure.
 
-| Figure | Limit | Result | Corner | Bench, run |
+| Figure | Limit | Result | Corner | Netlist, bench |
 |---|---|---|---|---|
-| Ones density error at vind = -0.5, 0, +0.5 V | at most 2% | 0%, 0.78%, 0% | tt | `modulator`, clean-clone CI run of 2de7984 |
-| Ones density error, worst of the three inputs | at most 2% | 0% (ss_cold, ff_hot), 0.78% (ss_hot, vind = 0) | ss_cold, ss_hot, ff_hot | `modulator`, clean-clone CI run of 2de7984 |
-| Power while converting | at most 2 mW | 1.767 to 1.770 mW | tt | `modulator`, clean-clone CI run of 2de7984 |
-| First and second integrator swing | at most 0.6 V | 0.490 to 0.519 V and 0.338 to 0.362 V | all four | `modulator`, clean-clone CI run of 2de7984 |
-| OTA gain, stage one load | at least 50 dB | 61.2 to 67.8 dB | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| OTA gain, stage two load | at least 50 dB | 66.0 to 75.1 dB | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| OTA phase margin, stage one and stage two | at least 60 deg | 83 to 85 deg, 82 to 85 deg | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| OTA swing at 40 dB gain | at least 0.6 V | 0.74 (ss_hot) to 0.98 V | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| Offset-storage and common-mode loop margins | at least 45 deg | 75 to 81 deg, 75 to 78 deg | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| OTA input capacitance at X | at most 200 fF | 59 to 65 fF | all four | `ota_ac`, clean-clone CI run of 2de7984 |
-| OTA DC gain, drawn cell alone with its own CMFB clocked | at least 50 dB | 61.2, 56.1, 53.0, 60.2 dB, extracted | tt, ss_cold, ss_hot, ff_hot | `ota_gain` of `signoff/ota.toml`, commit 53491ea |
-| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot), 65.8 deg elsewhere | all four | `ota_ac`, open, clean-clone CI run of 2de7984 |
-| Slowest booster over the main crossover | at least 1.2 | 0.80 to 0.83 | all four | `ota_ac`, open, clean-clone CI run of 2de7984 |
-| OTA supply current, stage one and stage two | | 861 to 1138 uA, 222 to 325 uA | all four | `ota_ac` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 23.5 ns (ss_cold, open), 9.5, 18.0, 10.5 ns | ss_cold, tt, ss_hot, ff_hot | `settle`, clean-clone CI run of 2de7984 |
-| Full-scale step, drawn first integrator alone | at most 22 ns | 89.8, 134.8, 126.3, 61.9 ns, extracted (open) | tt, ss_cold, ss_hot, ff_hot | `settle` of `signoff/integrator1.toml`, trapezoidal as committed in 2de7984, layout of commit 53491ea |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 77.2, 79.8, 75.5, 74.5 dB (open) | tt, ss_cold, ss_hot, ff_hot | `noise`, clean-clone CI run of 2de7984 |
-| X less the offset after a 1.5 V step on Cs | at most 0.1 mV | 0.032 mV | ss_hot | `int1_step`, clean-clone CI run of 2de7984 |
-| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.204 V, 0.277 V | ss_cold | `cal_cm`, clean-clone CI run of 2de7984 |
-| Folding nodes on their references after a supply ramp | at most 5 mV | 14.1 mV (ff_hot, open), 3.5 mV (ss_cold) | ss_cold, ff_hot | `ota_start`, clean-clone CI run of 2de7984 |
-| First integrator offset, 30 mismatch samples | at most 1 mV, 3 sigma | -0.945 to 0.824 mV about the mean; stretch 0.5 mV missed | tt | `offset`, clean-clone CI run of 2de7984 |
-| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | `startup`, clean-clone CI run of 2de7984 |
-| Comparator, clocks, input switch | see `signoff/renda.toml` | unchanged blocks; last figures in the CI run of commit 5690792 | all four | `comparator`, `clocks`, `bootswitch` |
+| Model SNDR, -6 dBFS, full-precision words after calibration | at least 70 dB (stretch 74) | 72.6 to 74.0 dB (73.7 at tt) | all four | model, `model` |
+| Model SNDR on 12-bit words | | 66.7 to 67.1 dB | all four | model, `model` |
+| Model offset after calibration, 1 mV of either sign | at most 1 LSB | 0.033 to 0.035 LSB | all four | model, `model` |
+| Model sinc3 words against the numpy sinc3 | 0 | 0 | all four | model, `model` |
+| Model against transistors, ones in 256 clocks | at most 1% of the clocks | 0 to 0.39% (0 or 1 count); relative 0 to 1.56%, stretch missed at -0.5 V | all four, three inputs | extracted and model, `modulator` |
+| Ones-density error at vind = -0.5, 0, 0.5 V | at most 2% | 0 to 1.56% (65 ones at -0.5 V, 191 at 0.5 V) | all four | extracted, `modulator` |
+| First and second integrator swing | at most 0.6 V | 0.506 to 0.522 V, 0.342 to 0.379 V | all four | extracted, `modulator` |
+| Power while converting | at most 2 mW | 1.831 to 1.836 mW | tt | extracted, `modulator` |
+| OTA gain, stage-one and stage-two load | at least 50 dB | 61.2 to 67.8 dB, 66.0 to 75.1 dB | all four | extracted, `ota_ac` |
+| OTA phase margin, stage one and stage two | at least 60 deg | 81.7 to 85.0 deg, 88.8 to 92.3 deg | all four | extracted, `ota_ac` |
+| OTA swing at 40 dB gain | at least 0.6 V | 0.738 to 0.978 V | all four | schematic copy of the OTA core, `ota_ac` |
+| Offset-storage and common-mode loop margins | at least 45 deg | 72.5 to 78.7 deg, 74.7 to 77.6 deg | all four | extracted, `ota_ac` |
+| OTA input capacitance at X | at most 200 fF | 69.1 to 73.1 fF | all four | extracted, `ota_ac` |
+| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot, open), 60.2 to 65.8 deg | all four | booster copies in the extracted loop, `ota_ac` |
+| Slowest booster over the main crossover | at least 1.2 | 0.88 to 0.91 (open) | all four | as above, `ota_ac` |
+| Folding nodes after a supply ramp | at most 5 mV | 13.7 mV at ff_hot (open), 2.6 mV at ss_cold | ss_cold, ff_hot | extracted, `ota_start` |
+| Full-scale step, settling to 0.05% | at most 22 ns | 26.4 to 36.3 ns (open) | all four | extracted, `settle` |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 74.3 (ff_hot), 75.5, 77.3 dB (open); 80.0 dB at ss_cold | all four | extracted, `noise` |
+| Stage-one output at the end of P1 after a 1.5 V step | at most 50 mV | 6.9 to 9.8 mV | all four | extracted, `int1_step` |
+| X less the offset after that step | at most 0.1 mV | 0.001 to 1.43 mV (open at ss_cold and ss_hot) | all four | extracted, `int1_step` |
+| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.204 V, 0.275 V | ss_cold | extracted, `cal_cm` |
+| Stage-one offset, 30 mismatch samples, 3 sigma about the mean | within 1 mV (stretch 0.5) | -3.61 to 9.80 mV (open) | tt | extracted, `offset` |
+| Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | schematic, `startup` |
+| Comparator decision on 1 mV | at most 5 ns | 0.36 to 1.03 ns | all four | schematic, `comparator` |
+| Clock non-overlap and bottom-plate delay | at least 0.5 ns each | 0.65 to 1.19 ns, 0.68 to 1.20 ns | all four | schematic, `clocks` |
+| Input switch, largest terminal-pair voltage | at most 1.65 V | 1.35 to 1.49 V | all four | schematic, `bootswitch` |
+| Logic bench failures, checks, unknown outputs | 0, at least 100, 0 | 0, 1896, 0 | | RTL, `logic` |
+| Logic setup and hold slack at 20 MHz, 5% derate | at least 0 ns | 12.96 ns, 0.125 ns | slow and fast libraries | routed, `flow` |
+| Logic route and antenna violations | 0 | 0, 0 | | routed, `flow` |
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. The attempts at each missed row are in `doc/failures.rst`, and the
@@ -63,21 +74,26 @@ runs at the crossings of supply, temperature and passives in `doc/crossings.rst`
 
 ### CPU time per run
 
-Measured with `/usr/bin/time` on single `signoff sim` runs on a shared 8-core machine, so each figure
-may be about 20% off. Runs on the same deck differed by about 12% from one another.
+Measured with `/usr/bin/time` or the benches' own child-process time on single `signoff sim` runs on
+a shared 8-core machine, so each figure may be about 20% off. Runs on the same deck differed by about
+12% from one another. The lines for the drawn cells are on the merged extracted netlists.
 
 | Bench | CPU seconds a run |
 |---|---|
-| `modulator` | 1065 to 1205 (ss_cold, tt, ff_hot at vind = 0.5 V), 1147 to 1161 (tt, vind = 0 and -0.5 V) |
-| `offset`, one sample | 79 to 83 |
-| `int1_step` | 58 to 60 |
+| `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench with its gain and settling decks and the model about 1300 to 1400 extracted |
+| `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
+| `model` | about 95 to 100 (gain deck 13, settling deck 61, noise deck 9, model runs 12) |
+| `int1_step` | 58 to 61 |
+| `settle` | 54 to 55 (schematic), 61 to 66 (extracted) |
 | `cal_cm` | 37 to 47 |
-| `settle` | 54 to 55 (schematic), about 60 (extracted `integrator1`) |
+| `ota_ac` | 49 (extracted) |
 | `ota_gain` (extracted `ota`) | about 50 to 80 |
-| `ota_start` | about 44 |
-| `noise` | 30 to 64 |
+| `ota_start` | 44 to 50 |
+| `noise` | 31 (extracted, tt) |
 | `clocks` | 23 to 28 |
-| `ota_ac`, `comparator`, `startup`, `bootswitch` | under 10 |
+| `flow` | 337 (5 min 31 s of wall time on 2 cores) |
+| `comparator`, `startup`, `bootswitch`, `logic` | under 10 |
+| `powerup` (outside CI, ss_cold) | 4237 (84 min of wall time) |
 
 Each shortened bench was compared with its earlier setting, and a setting was kept only where no
 figure moved by more than a tenth of its margin. The first five lines were run on the first
@@ -110,9 +126,14 @@ The modulator's bit sequence parts from the earlier one after some clocks with a
 numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
 swings stayed within their allowances, but int1_swing moves with the sequence.
 
-`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 2de7984 took
-46 min 02 s of wall time and 290.0 CPU-minutes on 8 cores, against 60 minutes and an aim of 240
-CPU-minutes. By the single-run times above, the twelve modulator runs take about 230 of them.
+`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 34c2e4b took
+61 min 44 s of wall time and 412.5 CPU-minutes on 8 cores, against 60 minutes and an aim of 240
+CPU-minutes, so the CI limit is missed by 1 min 44 s. The twelve modulator runs take about 270 of the
+CPU-minutes, and they set the wall time: signoff queues its runs in the order of the rows, so the 30
+offset samples and the short benches of the earlier rows run first, and the modulator runs start about
+10 minutes in and need two rounds of about 24 minutes each on 8 cores. A power-up run outside CI
+shared the machine at the lowest priority during that run. The earlier clean-clone CI run of 9cb799f,
+without the model, the flow and the agreement decks, took 59 min 25 s and 316.9 CPU-minutes.
 
 ## Layout
 
