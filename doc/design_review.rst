@@ -65,10 +65,12 @@ case, its severity, the fix taken into the architecture, and the test or run tha
      - Calibration holds RST and CAL for 256 clocks after its own reset.
      - Bench ``logic`` checks that RST and CAL are held for exactly 256 clocks after reset and that
        the first averaged word's window starts after RST falls. ``make powerup`` runs the whole
-       modulator at ss_cold from VDD = 0 V with RST and CAL from the RTL in d_cosim. Its one
-       complete run counted clock edges twice through a bridge with an unknown band, so RST fell
-       after 232 clocks, with VCMI and VOCM within 7.4 and 14.9 mV of their final values. The run
-       with one threshold had not finished at this release, so the item stays open.
+       modulator at ss_cold from VDD = 0 V in 1 us with RST and CAL from the RTL in d_cosim, rst_n
+       released at 2 us. On commit 338df7c RST fell at 14.86 us, 258 clocks later (two synchroniser
+       clocks and 256 held), when VCMI and VOCM were within 7.0 and 16.8 mV of their values 40 clocks
+       later. In those 40 clocks, with CAL still asserted, x1 and x2 peaked at 0.43 and 0.29 V and the
+       ones density was 0.503, so the loop was converting before the first averaged word. A first
+       run had counted clock edges twice through a bridge with an unknown band.
    * - R7
      - Beyond 0.85 V differential the loop overloads, and an all-ones bitstream wraps to -2048 in
        12 bits.

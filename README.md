@@ -240,8 +240,10 @@ calibration. The datasheet records both.
 and with RST and CAL driven by the RTL of `renda_digital` inside ngspice (d_cosim with Icarus,
 `renda/powerup.py` and `benches/powerup.sp`). It prints when RST falls, how far VCMI and VOCM still
 are from their final values at that moment, and the integrator peaks and ones density over the 40
-clocks after it, with CAL still asserted. Both of these runs are configured in
-`signoff/outside/outside.toml`.
+clocks after it, with CAL still asserted. On commit 338df7c it read RST falling at 14.86 us (258
+clocks after rst_n at 2 us), VCMI and VOCM within 7.0 and 16.8 mV, peaks of 0.43 and 0.29 V and a
+ones density of 0.503, so the bias has started and the loop converts before the first averaged
+word. Both of these runs are configured in `signoff/outside/outside.toml`.
 
 ## Flow
 
