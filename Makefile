@@ -1,6 +1,7 @@
 CONFIG := signoff/renda.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
+EXTRACTED := build/extracted/ota_merged.spice build/extracted/integrator1_merged.spice
 BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator model logic flow
 
 .PHONY: all test $(BENCHES)
@@ -8,7 +9,7 @@ BENCHES := startup clocks bootswitch comparator ota_ac ota_start settle offset n
 # The whole modulator at the typical corner: densities, swings and power for each input
 all: modulator
 
-$(BENCHES):
+$(BENCHES): $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # What CI runs: the layout and its extracted netlists, every configuration in signoff/, then the tests.
@@ -61,15 +62,22 @@ powerup:
 datasheet:
 	python3 doc/plots.py --run "$(RUN)"
 
-# Drawn cells, written to build/layout
-.PHONY: layout
+# Drawn cells, written to build/layout. The script draws both cells in one run, from their schematics.
+.PHONY: layout extracted
 layout:
 	$(LAYOUT_PYTHON) layout/renda.py
 
+build/layout/ota.gds build/layout/integrator1.gds &: layout/renda.py circuits/ota.spice circuits/integrator1.spice circuits/bootswitch.spice
+	$(LAYOUT_PYTHON) layout/renda.py
+
 # Their extracted netlists, with parallel fingers merged for the benches of signoff/renda.toml
-.PHONY: extracted
-extracted: layout
-	signoff extract signoff/ota.toml ota
-	signoff extract signoff/integrator1.toml integrator1
-	python3 -m renda.fingers build/extracted/ota.spice build/extracted/ota_merged.spice
-	python3 -m renda.fingers build/extracted/integrator1.spice build/extracted/integrator1_merged.spice
+extracted: $(EXTRACTED)
+
+# Magic's own netlists stay beside the merged ones, because signoff compares the two.
+.SECONDARY: build/extracted/ota.spice build/extracted/integrator1.spice
+
+build/extracted/%.spice: build/layout/%.gds
+	signoff extract signoff/$*.toml $*
+
+build/extracted/%_merged.spice: build/extracted/%.spice renda/fingers.py
+	python3 -m renda.fingers $< $@

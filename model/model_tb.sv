@@ -101,7 +101,11 @@ module model_tb #(
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     wait (clock == CLOCKS);
+
+    // The records of the last falling edge are written in the same time step, so the files are
+    // closed a quarter period later.
     @(negedge clk);
+    #(PERIOD_NS / 4.0);
     $fclose(bits_file);
     $fclose(sinc3_file);
     $fclose(data_file);
