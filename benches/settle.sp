@@ -118,13 +118,21 @@ let t22 = t2 + 22e-9
 meas tran error15_pct find errpct at=$&t15
 meas tran error22_pct find errpct at=$&t22
 
+* OUTPUT COMMON MODE AT 15 NS
+* Taken against its own settled value at tfinal, not against VOCM, because the switched-capacitor
+* CMFB leaves a static offset of about 18 mV in the long P2 at ss_cold.
+let cm = (v(x1p)+v(x1n))/2
+meas tran cm15 find cm at=$&t15
+meas tran cmfinal find cm at=$&tfinal
+let cm_error15_mv = abs(cm15-cmfinal)*1e3
+
 * VBN DURING THE STEP P2
 meas tran vbn_start find v(xint.xota.vbn) at=$&t2
 meas tran vbn_high max v(xint.xota.vbn) from=$&t2 to=$&tfinal
 meas tran vbn_low min v(xint.xota.vbn) from=$&t2 to=$&tfinal
 let vbn_kick_mv = max(vbn_high-vbn_start, vbn_start-vbn_low)*1e3
 
-print settle_ns slew_ns linear_ns slew_v_per_us step_v error15_pct error22_pct vbn_kick_mv
+print settle_ns slew_ns linear_ns slew_v_per_us step_v error15_pct error22_pct cm_error15_mv vbn_kick_mv
 
 * WAVEFORM FOR THE DATASHEET
 let p2_start_ns = t2*1e9

@@ -58,11 +58,14 @@ XM1 FN INP TAIL TAIL sg13_lv_pmos w=40u l=0.15u ng=4 as=13.6p ad=13.6p ps=82.72u
 XM2 FP INN TAIL TAIL sg13_lv_pmos w=40u l=0.15u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 
 * FOLDING SINKS
-* Half of each sink is set by VBN and half by the common-mode loop, which keeps the CM loop gain moderate.
-XMSA1 FN VBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=15 as=54.4p ad=54.4p ps=330.2u pd=330.2u $ 190 uA at Vds 0.12 V
-XMSB1 FN CMC VSS VSS sg13_lv_nmos w=160u l=0.5u ng=15 as=54.4p ad=54.4p ps=330.2u pd=330.2u
-XMSA2 FP VBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=15 as=54.4p ad=54.4p ps=330.2u pd=330.2u
-XMSB2 FP CMC VSS VSS sg13_lv_nmos w=160u l=0.5u ng=15 as=54.4p ad=54.4p ps=330.2u pd=330.2u
+* Each sink is 30 fingers, 5 on VBN and 25 on the common-mode loop. With half on each, the output
+* common mode came back from a full-scale step with a time constant of about 3.5 ns at ss_cold; the
+* larger CMC share raises the loop's current per volt of CMC more than its gate load costs in the
+* sense divider.
+XMSA1 FN VBN VSS VSS sg13_lv_nmos w=53.35u l=0.5u ng=5 as=18.14p ad=18.14p ps=110.1u pd=110.1u $ 63 uA at Vds 0.12 V
+XMSB1 FN CMC VSS VSS sg13_lv_nmos w=266.75u l=0.5u ng=25 as=90.7p ad=90.7p ps=550.5u pd=550.5u $ 317 uA
+XMSA2 FP VBN VSS VSS sg13_lv_nmos w=53.35u l=0.5u ng=5 as=18.14p ad=18.14p ps=110.1u pd=110.1u
+XMSB2 FP CMC VSS VSS sg13_lv_nmos w=266.75u l=0.5u ng=25 as=90.7p ad=90.7p ps=550.5u pd=550.5u
 
 * OUTPUT STACK
 * Short cascodes keep the gate load of each booster small.
@@ -110,7 +113,7 @@ XML2 D2 D2 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.
 .subckt ota_cmfb OUTP OUTN CMC VOCM VBN P1 P1B P2 P2B RST VDD VSS
 
 * SENSE
-XCCP OUTP CMC cap_cmim w=11.5u l=11.5u $ 0.2 pF, about the sink gate load
+XCCP OUTP CMC cap_cmim w=11.5u l=11.5u $ 0.2 pF; larger sense capacitors load the outputs
 XCCN OUTN CMC cap_cmim w=11.5u l=11.5u
 
 * PRESET
@@ -122,8 +125,11 @@ XCRP RAP RFP cap_cmim w=8.1u l=8.1u $ 0.1 pF, a quarter of the CM error per cloc
 XMRA1P RAP P1 VOCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ L 0.5 um TG passes mid-rail at ss_cold
 XMRA2P RAP P1B VOCM VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRB1P RFP P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ near 0.4 V, NMOS alone
-XMRA3P RAP P2 OUTP VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRA4P RAP P2B OUTP VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The switches to the outputs are four times the VOCM side's. After a full-scale step at ss_cold one
+* output sits near 0.8 V, where only the PMOS conducts, and with 1 um the two sides charged Cr at
+* different rates, which left a differential tail in the integrator output.
+XMRA3P RAP P2 OUTP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRA4P RAP P2B OUTP VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRB2P RFP P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * REFRESH, NEGATIVE SIDE
@@ -131,7 +137,7 @@ XCRN RAN RFN cap_cmim w=8.1u l=8.1u
 XMRA1N RAN P1 VOCM VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA2N RAN P1B VOCM VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRB1N RFN P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRA3N RAN P2 OUTN VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRA4N RAN P2B OUTN VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRA3N RAN P2 OUTN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRA4N RAN P2B OUTN VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRB2N RFN P2 CMC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_cmfb

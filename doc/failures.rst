@@ -207,6 +207,28 @@ Stage-one settling (int1_settle, at most 22 ns)
    node of the side with no input current collapses to 0.01 V, then a tail of about 5 ns that follows
    the output common mode back from 0.68 V. Best figure 23.4 ns. The row stays open.
 
+   Later runs on the schematic at ss_cold (``signoff sim signoff/renda.toml settle``, and copies of its
+   deck with the OTA edited) showed that the differential tail does not come from the common mode.
+   With the CMFB replaced by an ideal source the output common mode was back within 3 mV at 15 ns, yet
+   settle_ns read 23.9 ns. Ideal boosters, slow or fast, gave 23.2 to 24.1 ns. Three times the CMFB
+   capacitors gave 49.6 ns, a 300 uA tail with 230 uA top sources 23.6 ns, and VOCM 31 mV lower
+   23.65 ns. The tail follows the OTA input X, which is still about 1 mV off at 16 ns, and about a
+   third of it went when the output-side switches of the CMFB refresh grew from 1 um to 4 um.
+
+   #. A third of each sink on CMC in place of a half: 24.6 ns, common mode 22.4 mV off at 15 ns.
+   #. Refresh switches four times wider: 21.95 ns. With two thirds of each sink on CMC 21.25 ns, with
+      five sixths 20.78 ns, and with all of it 20.43 ns (7.4 mV).
+   #. Five of the 30 sink fingers on VBN and the wider switches, kept: 20.78 ns at ss_cold, 11.76 ns
+      at tt, 14.21 ns at ss_hot and 10.05 ns at ff_hot, and 22.26 ns at tt on the drawn cells.
+
+Output common mode after a step (int1_cm_recovery, at most 5 mV)
+   The figures are those of the settling attempts above. On the OTA as kept, the common mode 15 ns into
+   P2 is 9.78 mV off its settled value at ss_cold (0.81, 0.71 and 4.07 mV at tt, ss_hot and ff_hot)
+   and 6.37 mV at tt on the drawn cells. A smaller CMC share of the sinks made it worse, because the
+   loop's current per volt of CMC falls faster than the sense divider gains. With the whole sink on
+   CMC it reads 7.4 mV, and shorter CMC sinks (L 0.25 um) moved the CMC operating point so far that
+   the common mode settled 137 mV above VOCM. Best figure 7.4 mV, and 9.78 mV as kept.
+
 Thermal noise (noise_snr, at least 80 dB)
    #. Boosted OTA, 25 uA boosters of which the PMOS ones were dead, 160 um input pair (Cin 212 fF,
       k 1.39): 77.4 dB at tt, 75.8 dB at ss_hot, 74.5 dB at ff_hot.

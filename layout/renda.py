@@ -338,9 +338,9 @@ def place_cmim(top, device, x0, y_island, free):
 # OTA
 
 NMOS_ROW = [
-    ("xcore.xmain.xmsa1", 8), ("xcore.xmain.xmsa2", 8), ("xcore.xmain.xmsb1", 8), ("xcore.xmain.xmsb2", 8),
+    ("xcore.xmain.xmsa1", 3), ("xcore.xmain.xmsa2", 3), ("xcore.xmain.xmsb1", 13), ("xcore.xmain.xmsb2", 13),
     ("xcore.xmain.xmc1", 4), ("xcore.xmain.xmc2", 4), ("xcore.xmain.xmc2", 4), ("xcore.xmain.xmc1", 4),
-    ("xcore.xmain.xmsb2", 7), ("xcore.xmain.xmsb1", 7), ("xcore.xmain.xmsa2", 7), ("xcore.xmain.xmsa1", 7),
+    ("xcore.xmain.xmsb2", 12), ("xcore.xmain.xmsb1", 12), ("xcore.xmain.xmsa2", 2), ("xcore.xmain.xmsa1", 2),
     "xcore.xbn1.xmc1", "xcore.xbn1.xmc2", "xcore.xbn1.xms1", "xcore.xbn1.xms2",
     "xcore.xbn2.xms2", "xcore.xbn2.xms1", "xcore.xbn2.xmc2", "xcore.xbn2.xmc1",
     "xcore.xbp1.xml1", "xcore.xbp1.xml2", "xcore.xbp1.xm1", "xcore.xbp1.xm2", "xcore.xbp1.xmt",
