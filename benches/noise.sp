@@ -5,19 +5,21 @@ First integrator thermal noise from .noise, an estimate
 .include ../circuits/biasgen.spice
 
 * In P2 the S/F node and the X node are isolated, so Cf receives Cs[(B2 - B1) + k(X1 - X2)], with
-* B the bottom plate of Cs and X the OTA input at the end of each phase, and k = 1 + Cin/Coff + Cin/Cs.
-* The S switch's noise is stored on Coff in P1 and comes back in P2, so it cancels.
+* B the bottom plate of Cs and X the OTA input at the end of each phase, and
+* k = 1 + Cin/Coff + Cin/Cs + (Cp/Cs)(1 + Cin/Coff). Cin is all of X's capacitance but Coff, and Cp
+* all of the S/F node's but Cs, Coff and Cf. The S switch's noise is stored on Coff in P1 and comes
+* back in P2, so it cancels.
 
 * ngspice has no periodic noise analysis, so each phase is held with its switches frozen and the
 * total noise of a node stands for its value at the end of that phase. Each sample is white over
 * 0 to fs/2, so 1/64 of it is in band. Noise is integrated from 1 MHz, because CDS removes flicker
 * noise, to 100 GHz. Inductors of 1e12 H only set the DC point of nodes that float in each phase.
 
-* cs, coff and cin are measured on the held P2 copy and set before the noise runs
-.param cs=1p coff=1p cin=0 cdrive=1 ota_alone=0
-* Charge that one phase leaves on Cf, over Cs. It is the charge on the S side of Cs and Coff less
+* cs, coff, cin and cp are measured on the held P2 copy and set before the noise runs
+.param cs=1p coff=1p cin=0 cp=0 cdrive=1 chold=1 ota_alone=0
+* Charge that one phase leaves on Cf, over Cs. It is the charge on the S side of Cs, Coff and Cp less
 * the part that X holds there through the other phase, written out so that S shows its zero weight.
-.func cf(b, s, x) {(s - b) + coff/cs*(s - x) - (1 + coff/cs)*(s - (1 + cin/coff)*x)}
+.func cf(b, s, x) {(s - b) + coff/cs*(s - x) + cp/cs*s - (1 + coff/cs + cp/cs)*(s - (1 + cin/coff)*x)}
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -46,8 +48,8 @@ ira vdd ib1a 20u
 irb vdd ib1b 20u
 
 * PHASE 1 HELD
-* X and the OTA input are one net inside integrator1, so the X check source sits in series with
-* the inductor that holds X at DC, and X is read on its far side. At AC both sides are one node.
+* vxap and vxan sit in series with the inductors that hold X at DC, and X is read on their far side.
+* At AC both sides are one node. Without them the operating point failed at ss_cold.
 xa inp inn vrefp vrefn a1p a1n on off on off off on off on off on cal off vcmia vocm ib1a vdd 0 integrator1
 vsa vcmia vcmi 0
 ela1 ela1 0 vol='v(xa.xota.vbn)+5*((v(a1p)+v(a1n))/2-v(vocm))'
@@ -62,8 +64,9 @@ vxap xap xa.xp 0
 vxan xan xa.xn 0
 
 * PHASE 2 HELD, V HIGH
-* X and S are driven alike through cdrive, so Coff carries no current and X draws Cin alone. Cs
-* is read from its own reference source, and Coff with S driven and X still. cdrive then opens.
+* X and S are driven alike through cdrive, so Coff carries no current and X draws Cin alone. With
+* S driven and X still, Cs is read from its own reference source, Coff at X and Cf at the held
+* output, and Cp is what S draws beyond them. cdrive and chold then open.
 xb inp inn vrefpb vrefnb b1p b1n off on off on on off on off on off cal off vcmi vocm ib1b vdd 0 integrator1
 vrefpb vrefpb 0 {vref}
 vrefnb vrefnb 0 0
@@ -83,6 +86,15 @@ vdxp dxp 0 0 ac 1
 vdxn dxn 0 0 ac 1 180
 vdsp dsp 0 0 ac 1
 vdsn dsn 0 0 ac 1 180
+chp b1p hp {chold}
+chn b1n hn {chold}
+vhp hp 0 0
+vhn hn 0 0
+
+* The weight check drives the OTA from inside, as its input pair's own noise does: a differential
+* current across the pair's drains, which the loop cancels by moving X and the gates together. A
+* source in series with the gate would leave the gate charge out of X's node.
+iwp xb.xota.xcore.fn xb.xota.xcore.fp 0 ac 0
 
 * READOUTS
 er1p r1p 0 vol='cf(v(xa.bp), v(xa.sp), v(xap))'
@@ -113,29 +125,71 @@ cxo2 oxn 0 1
 .control
 set num_threads=1
 
-* CIN, CS AND COFF
+* CIN, CS, COFF, CF AND CP
+* The outputs are held at AC through chold, so that the OTA does not move them while X is driven.
 alter vinp acmag=0
 ac lin 1 1e6 1e6
 let cin = -imag(i(vdxp))/(2*pi*frequency)
-let cs = imag(i(vrefpb))/(2*pi*frequency)
 set cin_value = "$&cin"
-set cs_value = "$&cs"
 alter vdxp acmag=0
 alter vdxn acmag=0
 ac lin 1 1e6 1e6
+let cs = imag(i(vrefpb))/(2*pi*frequency)
 let coff = imag(i(vdxp))/(2*pi*frequency)
+let cf = imag(i(vhp))/(2*pi*frequency)
+let cp = -imag(i(vdsp))/(2*pi*frequency) - cs - coff - cf
+set cs_value = "$&cs"
 set coff_value = "$&coff"
+set cf_value = "$&cf"
+set cp_value = "$&cp"
+alter vdsp acmag=0
+alter vdsn acmag=0
 alterparam cin = $cin_value
 alterparam cs = $cs_value
 alterparam coff = $coff_value
+alterparam cp = $cp_value
 alterparam cdrive = 1e-21
+alterparam chold = 1e-21
 reset
 
+* DRIVEN WEIGHT
+* The charge on Cf is read as its voltage in each drive, and both drives together give Cs/Cf and
+* the weight on X from charge = (Cs/Cf)(B - k X).
+alter vrefpb acmag=1
+alter vrefnb acmag=1
+alter vrefnb acphase=180
+ac lin 1 1e6 1e6
+let charge_b = real((v(xb.fp) - v(b1p)) - (v(xb.fn) - v(b1n)))
+let x_b = real(v(xb.xp) - v(xb.xn))
+let b_b = real(v(xb.bp) - v(xb.bn))
+set charge_b = "$&charge_b"
+set x_b = "$&x_b"
+set b_b = "$&b_b"
+alter vrefpb acmag=0
+alter vrefnb acmag=0
+alter iwp acmag=1u
+ac lin 1 1e6 1e6
+let charge_x = real((v(xb.fp) - v(b1p)) - (v(xb.fn) - v(b1n)))
+let x_x = real(v(xb.xp) - v(xb.xn))
+let b_x = real(v(xb.bp) - v(xb.bn))
+let det = $x_b*b_x - $b_b*x_x
+let scale = ($x_b*charge_x - x_x*$charge_b)/det
+let weight = ($b_b*charge_x - b_x*$charge_b)/det/scale
+set driven_weight = "$&weight"
+alter iwp acmag=0
+alter vinp acmag=1
+
 * SAMPLES
-noise v(r1) vinp dec 10 1e6 1e11
+* Each readout's spectrum is written with every noise source, for its shares by group.
+set filetype=ascii
+noise v(r1) vinp dec 10 1e6 1e11 1
 set r1_total = "$&onoise_total"
-noise v(r2) vinp dec 10 1e6 1e11
+setplot previous
+write p1_noise.raw
+noise v(r2) vinp dec 10 1e6 1e11 1
 set r2_total = "$&onoise_total"
+setplot previous
+write p2_noise.raw
 noise v(xa.bp, xa.bn) vinp dec 10 1e6 1e11
 set b1_total = "$&onoise_total"
 noise v(xb.bp, xb.bn) vinp dec 10 1e6 1e11
@@ -165,21 +219,13 @@ let piece = density[0,n-2]*real(frequency[0,n-2])/slope*(ratio^slope - 1)
 let s_total = sqrt(mean(piece)*length(piece))
 set s_total = "$&s_total"
 
-* CHECKS
-* vxap moves X against the OTA input by 1 mV, which must move R1 by k mV. vsa moves S by 1 mV on
-* both sides at once, so it is read on side P alone, where it must move R1 by nothing. Each point
-* is an operating point of its own, because a DC sweep over them found no operating point on the
-* extracted cells at ss_cold.
+* S CHECK
+* vsa moves S by 1 mV on both sides at once, so it is read on side P alone, where it must move R1
+* by nothing. Each point is an operating point of its own, because a DC sweep found no operating
+* point on the extracted cells at ss_cold.
 op
-let r1_base = v(r1)
 let r1p_base = v(r1p)
-set r1_base = "$&r1_base"
 set r1p_base = "$&r1p_base"
-alter vxap dc=1m
-op
-let check_x = (v(r1) - $r1_base)/1e-3
-set check_x = "$&check_x"
-alter vxap dc=0
 alter vsa dc=1m
 op
 let check_s = (v(r1p) - $r1p_base)/1e-3
@@ -202,7 +248,12 @@ set factor = "$&factor"
 let cin_ff = $cin_value*1e15
 let cs_ff = $cs_value*1e15
 let coff_ff = $coff_value*1e15
-let k = 1 + $cin_value/$coff_value + $cin_value/$cs_value
+let cf_ff = $cf_value*1e15
+let cp_ff = $cp_value*1e15
+let k_old = 1 + $cin_value/$coff_value + $cin_value/$cs_value
+let k = k_old + $cp_value/$cs_value*(1 + $cin_value/$coff_value)
+let driven_weight = $driven_weight
+let weight_ratio = driven_weight/k
 let ota_noise_factor = $factor
 let in_switch_uv = $b1_total*1e6
 let dac_switch_uv = $b2_total*1e6
@@ -214,12 +265,11 @@ let p2_uv = $r2_total*1e6
 let inband_var = ($r1_total^2 + $r2_total^2)/64
 let inband_uv = sqrt(inband_var)*1e6
 let thermal_snr_db = 10*log10(0.125/inband_var)
-let check_x_ratio = $check_x/k
 let check_s_mv = $check_s
 echo "thermal noise below is an estimate from .noise with the switches held"
-print cin_ff cs_ff coff_ff k ota_noise_factor
+print cin_ff cs_ff coff_ff cf_ff cp_ff k_old k driven_weight weight_ratio ota_noise_factor
 print in_switch_uv dac_switch_uv ota_p1_uv ota_p2_uv s_switch_uv
 print p1_uv p2_uv inband_uv thermal_snr_db
-print check_x_ratio check_s_mv
+print check_s_mv
 .endc
 .end
