@@ -154,7 +154,13 @@ reset
 
 * DRIVEN WEIGHT
 * The charge on Cf is read as its voltage in each drive, and both drives together give Cs/Cf and
-* the weight on X from charge = (Cs/Cf)(B - k X).
+* the weight on X from charge = (Cs/Cf)(B - k X). reset restores every AC source of the deck, so
+* the input is turned off again, because it reaches B through the open input switch.
+alter vinp acmag=0
+alter vdxp acmag=0
+alter vdxn acmag=0
+alter vdsp acmag=0
+alter vdsn acmag=0
 alter vrefpb acmag=1
 alter vrefnb acmag=1
 alter vrefnb acphase=180

@@ -21,9 +21,9 @@ SOURCES = [ROOT / "model" / "renda_model.sv", ROOT / "model" / "model_tb.sv",
 DECKS = {
     "model_ota": ["gain_int1_db", "gain_int2_db", "swing_v"],
     "settle": ["settle_ns", "slew_ns", "step_v", "error15_pct", "error22_pct"],
-    "model_noise": ["p1_uv", "p2_uv", "inband_uv", "thermal_snr_db"],
+    "noise": ["p1_uv", "p2_uv", "inband_uv", "thermal_snr_db"],
 }
-SNDR_DECKS = ("model_ota", "settle", "model_noise")
+SNDR_DECKS = ("model_ota", "settle", "noise")
 
 # clocks and words
 FS = 20e6
@@ -173,9 +173,9 @@ def parameters(blocks):
     ota, settle = blocks["model_ota"], blocks["settle"]
     found = {"GAIN_INT1_DB": ota["gain_int1_db"], "GAIN_INT2_DB": ota["gain_int2_db"], "SWING_V": ota["swing_v"]}
     found |= settling(settle["error15_pct"], settle["error22_pct"], settle["step_v"])
-    if "model_noise" in blocks:
+    if "noise" in blocks:
         # white over the Nyquist band, of which 1/OSR falls in band
-        found["NOISE_UV"] = blocks["model_noise"]["inband_uv"] * math.sqrt(OSR)
+        found["NOISE_UV"] = blocks["noise"]["inband_uv"] * math.sqrt(OSR)
     return found
 
 

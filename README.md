@@ -217,8 +217,8 @@ v[n] = sign(x2[n]), with what the corner benches measure added to it:
 - incomplete settling of stage one, as slewing followed by one time constant, fitted to the error
   that `settle` reads 15 and 22 ns after P2 starts;
 - clipping of both integrators at the OTA's swing at 40 dB gain (`benches/model_ota.sp`);
-- input-referred thermal noise from `.noise` (`benches/model_noise.sp`), an estimate, drawn from a
-  seeded Gaussian generator;
+- input-referred thermal noise from `.noise` (`benches/noise.sp`, the deck of the `noise` bench), an
+  estimate, drawn from a seeded Gaussian generator;
 - an injected stage-one offset and a comparator offset.
 
 `model/model_tb.sv` drives the model through the same `renda_digital` RTL and writes the bitstream,
