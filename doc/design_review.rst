@@ -93,7 +93,8 @@ Review of the first transistor cut and of the changed OTA plan
 
 The first cut on transistors was read by a reviewer who had no part in it, with single-corner
 simulations of copied benches and a numpy run of the loop equations (R9 to R13). The changed OTA plan
-that followed was reviewed by hand and numpy calculation (R14 to R18). The table keeps each failing
+that followed was reviewed by hand and numpy calculation (R14 to R18), and the drawn cells with
+simulations (R19 onwards). The table keeps each failing
 case, the fix now in the circuit or bench, and the run that covers it. Figures are from
 ``signoff sim`` on the schematic, and ``signoff/pending`` holds the rows still missed.
 
@@ -120,8 +121,9 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - blocks noise_snr
      - ``noise`` rebuilt from charge conservation on the S/F node, with Cin, Cs and Coff read from the
        operating point and a self-check on X and S.
-     - ``noise`` at every corner (rows noise_snr, noise_check_x, noise_check_s). The self-checks read
-       0.9993 to 0.9997 and under 0.0011 mV. noise_snr is still missed (74.6 dB at ff_hot).
+     - ``noise`` at every corner (rows noise_snr, noise_weight, noise_check_s). The X check of that
+       time read 0.9993 to 0.9997 and the S check under 0.0011 mV. noise_snr is still missed (74.6 dB
+       at ff_hot).
    * - R11
      - At ss_cold stage one settled in 42.9 ns, slewing at 35 V/us per side with an undecoupled bias.
      - blocks int1_settle
@@ -173,5 +175,18 @@ case, the fix now in the circuit or bench, and the run that covers it. Figures a
      - The plan wrote Cf's charge as Cs[(B2 - B1) + k X1 - X2].
      - degrades margin
      - Cs[(B2 - B1) + k(X1 - X2)], with k from the operating point.
-     - ``noise`` self-check: 1 mV in series with X reads k mV, 1 mV on S reads 0 (rows noise_check_x
-       and noise_check_s).
+     - ``noise`` self-checks: 1 mV on S reads 0 (row noise_check_s), and k against a drive from
+       inside the OTA (row noise_weight, R19).
+   * - R19
+     - The readout's k left out the parasitic Cp of the S/F node, which joins in P2, and the X check
+       only read the formula's own coefficient.
+     - blocks noise_snr
+     - k = 1 + Cin/Coff + Cin/Cs + (Cp/Cs)(1 + Cin/Coff), with Cp measured on the held P2 copy. A
+       differential current across the input pair's drains drives X as the pair's own noise does, and
+       the charge on Cf against a drive at B gives the weight it sees. A source in series with the
+       gates leaves the gate charge out of X and read 1.072 against 1.176 on the schematic, so it was
+       not used.
+     - ``noise`` at every corner (row noise_weight): 0.9991 to 1.0004 on the schematic, 1.035 at tt
+       and 1.037 at ff_hot on the extracted cells (still open). thermal_snr_db 74.0 to 79.3 dB on the
+       schematic, 75.4 dB at tt and 72.3 dB at ff_hot extracted. The bench prints each device
+       group's share of both readouts.
