@@ -256,8 +256,8 @@ let cs_ff = $cs_value*1e15
 let coff_ff = $coff_value*1e15
 let cf_ff = $cf_value*1e15
 let cp_ff = $cp_value*1e15
-let k_old = 1 + $cin_value/$coff_value + $cin_value/$cs_value
-let k = k_old + $cp_value/$cs_value*(1 + $cin_value/$coff_value)
+let k_without_cp = 1 + $cin_value/$coff_value + $cin_value/$cs_value
+let k = k_without_cp + $cp_value/$cs_value*(1 + $cin_value/$coff_value)
 let driven_weight = $driven_weight
 let weight_ratio = driven_weight/k
 let ota_noise_factor = $factor
@@ -273,7 +273,7 @@ let inband_uv = sqrt(inband_var)*1e6
 let thermal_snr_db = 10*log10(0.125/inband_var)
 let check_s_mv = $check_s
 echo "thermal noise below is an estimate from .noise with the switches held"
-print cin_ff cs_ff coff_ff cf_ff cp_ff k_old k driven_weight weight_ratio ota_noise_factor
+print cin_ff cs_ff coff_ff cf_ff cp_ff k_without_cp k driven_weight weight_ratio ota_noise_factor
 print in_switch_uv dac_switch_uv ota_p1_uv ota_p2_uv s_switch_uv
 print p1_uv p2_uv inband_uv thermal_snr_db
 print check_s_mv

@@ -94,9 +94,9 @@ Review of the first transistor cut and of the changed OTA plan
 The first cut on transistors was read by a reviewer who had no part in it, with single-corner
 simulations of copied benches and a numpy run of the loop equations (R9 to R13). The changed OTA plan
 that followed was reviewed by hand and numpy calculation (R14 to R18), and the drawn cells with
-simulations (R19 onwards). The table keeps each failing
-case, the fix now in the circuit or bench, and the run that covers it. Figures are from
-``signoff sim`` on the schematic, and ``signoff/pending`` holds the rows still missed.
+simulations (R19 onwards). The table keeps each failing case, the fix now in the circuit or bench,
+and the run that covers it. Figures are from ``signoff sim`` on the schematic unless the extracted
+cells are named, and ``signoff/pending`` holds the rows still missed.
 
 .. list-table::
    :header-rows: 1
