@@ -82,14 +82,14 @@ a shared 8-core machine, so each figure may be about 20% off. Runs on the same d
 |---|---|
 | `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench with its gain and settling decks and the model about 1300 to 1400 extracted |
 | `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
-| `model` | about 95 to 100 (gain deck 13, settling deck 61, noise deck 9, model runs 12) |
+| `model` | about 95 to 100 with its own noise copy; 143 at ff_hot extracted on the `noise` deck (gain deck 4, settling deck 77, noise deck 45, model runs 17) |
 | `int1_step` | 58 to 61 |
 | `settle` | 54 to 55 (schematic), 61 to 66 (extracted) |
 | `cal_cm` | 37 to 47 |
 | `ota_ac` | 49 (extracted) |
 | `ota_gain` (extracted `ota`) | about 50 to 80 |
 | `ota_start` | 44 to 50 |
-| `noise` | 31 (extracted, tt) |
+| `noise` | 28 (extracted, tt), 34 (extracted, ff_hot) |
 | `clocks` | 23 to 28 |
 | `flow` | 337 (5 min 31 s of wall time on 2 cores) |
 | `comparator`, `startup`, `bootswitch`, `logic` | under 10 |
