@@ -8,18 +8,19 @@ First integrator thermal noise from .noise, an estimate
 * B the bottom plate of Cs and X the OTA input at the end of each phase, and
 * k = 1 + Cin/Coff + Cin/Cs + (Cp/Cs)(1 + Cin/Coff). Cin is all of X's capacitance but Coff, and Cp
 * all of the S/F node's but Cs, Coff and Cf. The S switch's noise is stored on Coff in P1 and comes
-* back in P2, so it cancels.
+* back in P2, so it cancels. Each side has its own k, because the drawn sides differ at X and S.
 
 * ngspice has no periodic noise analysis, so each phase is held with its switches frozen and the
 * total noise of a node stands for its value at the end of that phase. Each sample is white over
 * 0 to fs/2, so 1/64 of it is in band. Noise is integrated from 1 MHz, because CDS removes flicker
 * noise, to 100 GHz. Inductors of 1e12 H only set the DC point of nodes that float in each phase.
 
-* cs, coff, cin and cp are measured on the held P2 copy and set before the noise runs
-.param cs=1p coff=1p cin=0 cp=0 cdrive=1 chold=1 ota_alone=0
+* the capacitances of each side are measured on the held P2 copy and set before the noise runs
+.param csp=1p coffp=1p cinp=0 cpp=0 csn=1p coffn=1p cinn=0 cpn=0 cdrive=1 chold=1 ota_alone=0
 * Charge that one phase leaves on Cf, over Cs. It is the charge on the S side of Cs, Coff and Cp less
 * the part that X holds there through the other phase, written out so that S shows its zero weight.
-.func cf(b, s, x) {(s - b) + coff/cs*(s - x) + cp/cs*s - (1 + coff/cs + cp/cs)*(s - (1 + cin/coff)*x)}
+.func cfp(b, s, x) {(s - b) + coffp/csp*(s - x) + cpp/csp*s - (1 + coffp/csp + cpp/csp)*(s - (1 + cinp/coffp)*x)}
+.func cfn(b, s, x) {(s - b) + coffn/csn*(s - x) + cpn/csn*s - (1 + coffn/csn + cpn/csn)*(s - (1 + cinn/coffn)*x)}
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -97,9 +98,9 @@ vhn hn 0 0
 iwp xb.xota.xcore.fn xb.xota.xcore.fp 0 ac 0
 
 * READOUTS
-er1p r1p 0 vol='cf(v(xa.bp), v(xa.sp), v(xap))'
-er1 r1 0 vol='cf(v(xa.bp), v(xa.sp), v(xap)) - cf(v(xa.bn), v(xa.sn), v(xan))'
-er2 r2 0 vol='cf(v(xb.bn), v(xb.sn), v(xb.xn)) - cf(v(xb.bp), v(xb.sp), v(xb.xp))'
+er1p r1p 0 vol='cfp(v(xa.bp), v(xa.sp), v(xap))'
+er1 r1 0 vol='cfp(v(xa.bp), v(xa.sp), v(xap)) - cfn(v(xa.bn), v(xa.sn), v(xan))'
+er2 r2 0 vol='cfn(v(xb.bn), v(xb.sn), v(xb.xn)) - cfp(v(xb.bp), v(xb.sp), v(xb.xp))'
 
 .else
 
@@ -127,27 +128,44 @@ set num_threads=1
 
 * CIN, CS, COFF, CF AND CP
 * The outputs are held at AC through chold, so that the OTA does not move them while X is driven.
+* Side N is driven at 180 degrees, so its currents are read with the opposite sign.
 alter vinp acmag=0
 ac lin 1 1e6 1e6
-let cin = -imag(i(vdxp))/(2*pi*frequency)
-set cin_value = "$&cin"
+let w = 2*pi*frequency
+let cinp = -imag(i(vdxp))/w
+let cinn = imag(i(vdxn))/w
+set cinp = "$&cinp"
+set cinn = "$&cinn"
 alter vdxp acmag=0
 alter vdxn acmag=0
 ac lin 1 1e6 1e6
-let cs = imag(i(vrefpb))/(2*pi*frequency)
-let coff = imag(i(vdxp))/(2*pi*frequency)
-let cf = imag(i(vhp))/(2*pi*frequency)
-let cp = -imag(i(vdsp))/(2*pi*frequency) - cs - coff - cf
-set cs_value = "$&cs"
-set coff_value = "$&coff"
-set cf_value = "$&cf"
-set cp_value = "$&cp"
+let w = 2*pi*frequency
+let csp = imag(i(vrefpb))/w
+let coffp = imag(i(vdxp))/w
+let cfp = imag(i(vhp))/w
+let cpp = -imag(i(vdsp))/w - csp - coffp - cfp
+let csn = -imag(i(vrefnb))/w
+let coffn = -imag(i(vdxn))/w
+let cfn = -imag(i(vhn))/w
+let cpn = imag(i(vdsn))/w - csn - coffn - cfn
+set csp = "$&csp"
+set coffp = "$&coffp"
+set cfp = "$&cfp"
+set cpp = "$&cpp"
+set csn = "$&csn"
+set coffn = "$&coffn"
+set cfn = "$&cfn"
+set cpn = "$&cpn"
 alter vdsp acmag=0
 alter vdsn acmag=0
-alterparam cin = $cin_value
-alterparam cs = $cs_value
-alterparam coff = $coff_value
-alterparam cp = $cp_value
+alterparam cinp = $cinp
+alterparam csp = $csp
+alterparam coffp = $coffp
+alterparam cpp = $cpp
+alterparam cinn = $cinn
+alterparam csn = $csn
+alterparam coffn = $coffn
+alterparam cpn = $cpn
 alterparam cdrive = 1e-21
 alterparam chold = 1e-21
 reset
@@ -251,13 +269,21 @@ set factor = "$&factor"
 * FIGURES
 * The terms share sources and are correlated within a phase, so the in-band total is taken from
 * the two readouts, not from the terms.
-let cin_ff = $cin_value*1e15
-let cs_ff = $cs_value*1e15
-let coff_ff = $coff_value*1e15
-let cf_ff = $cf_value*1e15
-let cp_ff = $cp_value*1e15
-let k_without_cp = 1 + $cin_value/$coff_value + $cin_value/$cs_value
-let k = k_without_cp + $cp_value/$cs_value*(1 + $cin_value/$coff_value)
+* The drive moves the two sides' X alike and opposite, so it sees the mean of their weights.
+let cin_p_ff = $cinp*1e15
+let cin_n_ff = $cinn*1e15
+let cs_p_ff = $csp*1e15
+let cs_n_ff = $csn*1e15
+let coff_p_ff = $coffp*1e15
+let coff_n_ff = $coffn*1e15
+let cf_p_ff = $cfp*1e15
+let cf_n_ff = $cfn*1e15
+let cp_p_ff = $cpp*1e15
+let cp_n_ff = $cpn*1e15
+let k_p = 1 + $cinp/$coffp + $cinp/$csp + $cpp/$csp*(1 + $cinp/$coffp)
+let k_n = 1 + $cinn/$coffn + $cinn/$csn + $cpn/$csn*(1 + $cinn/$coffn)
+let k_without_cp = 1 + ($cinp + $cinn)/($coffp + $coffn) + ($cinp + $cinn)/($csp + $csn)
+let k = (k_p + k_n)/2
 let driven_weight = $driven_weight
 let weight_ratio = driven_weight/k
 let ota_noise_factor = $factor
@@ -273,7 +299,8 @@ let inband_uv = sqrt(inband_var)*1e6
 let thermal_snr_db = 10*log10(0.125/inband_var)
 let check_s_mv = $check_s
 echo "thermal noise below is an estimate from .noise with the switches held"
-print cin_ff cs_ff coff_ff cf_ff cp_ff k_without_cp k driven_weight weight_ratio ota_noise_factor
+print cin_p_ff cin_n_ff cs_p_ff cs_n_ff coff_p_ff coff_n_ff cf_p_ff cf_n_ff cp_p_ff cp_n_ff
+print k_without_cp k_p k_n k driven_weight weight_ratio ota_noise_factor
 print in_switch_uv dac_switch_uv ota_p1_uv ota_p2_uv s_switch_uv
 print p1_uv p2_uv inband_uv thermal_snr_db
 print check_s_mv
