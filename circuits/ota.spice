@@ -34,7 +34,7 @@ XMB3 VBP VBPC VRP VDD sg13_lv_pmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u pd
 XMB8 VBNC VBP VDD VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMB9 VBNC VBNC RBN VSS sg13_lv_nmos w=4.2u l=0.13u as=1.43p ad=1.43p ps=9.08u pd=9.08u $ NMOS cascode density
 XMB6 VBN VBP VDD VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 13 uA at Vsd 0.8 V, as the tail runs high
-XMB7C VBN VBNC VRN VSS sg13_lv_nmos w=4.2u l=0.13u as=1.43p ad=1.43p ps=9.08u pd=9.08u
+XMB7C VBN VBNC VRN VSS sg13_lv_nmos w=8.4u l=0.13u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ twice MB9, lifts VRN to about 0.16 to 0.18 V for less sink conductance
 XMB7 VRN VBN VSS VSS sg13_lv_nmos w=10.7u l=0.5u as=3.64p ad=3.64p ps=22.08u pd=22.08u $ one sink finger
 
 * DECOUPLING
@@ -47,7 +47,7 @@ XCDRP VDD VRP cap_cmim w=36.5u l=36.5u
 * START POINT
 * With both cascodes boosted the operating point found no path from the all-zero guess, so it starts
 * from the intended bias. The nodeset only seeds the solver; the start-up itself is simulated apart.
-.nodeset v(IREF)=0.45 v(VBP)={vdd-0.55} v(VBPC)={vdd-0.6} v(VBNC)=0.65 v(VBN)=0.4 v(VRN)=0.12 v(VRP)={vdd-0.12}
+.nodeset v(IREF)=0.45 v(VBP)={vdd-0.55} v(VBPC)={vdd-0.6} v(VBNC)=0.65 v(VBN)=0.4 v(VRN)=0.17 v(VRP)={vdd-0.12}
 .ends ota_bias
 
 .subckt ota_main INP INN OUTP OUTN CMC VBN VBP GN1 GN2 GP1 GP2 FN FP TN TP VDD VSS

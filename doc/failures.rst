@@ -221,6 +221,36 @@ Thermal noise (noise_snr, at least 80 dB)
    next steps. Best figure 75.7 dB at ff_hot. The clean-clone CI run of e03b1d0 reads 77.3, 79.8, 75.6
    and 74.6 dB at tt, ss_cold, ss_hot and ff_hot.
 
+   A second round aimed at the folding nodes, with the NMOS boosters at 54 to 72% of the in-band
+   noise. Figures are thermal_snr_db on the schematic with the bench of the time (k from Cin alone,
+   without the parasitic terms), at tt and ff_hot. Power is the change in the ``ota_ac`` supply
+   currents of both OTAs at tt (ota1_current_ua and ota2_current_ua, from its operating points).
+
+   #. VRN raised by a wider MB7C against MB9. At twice the width VRN reads 0.180 V at tt and 0.159 V
+      at ff_hot (0.139 and 0.128 V before): 77.78 and 75.79 dB, 0 uW, swing 0.708 V at ss_cold.
+      At four times (MB9 also halved) VRN reads 0.217 and 0.173 V: 77.91 and 76.04 dB, but the
+      swing at ss_cold falls to 0.635 V. The twofold step is kept.
+   #. Also NMOS boosters at twice the current (20 uA tail, 25 uA sinks, 4.2 um by 0.35 um mirror):
+      78.22 and 76.32 dB for +61 uA (+73 uW) at tt. The booster share fell by only a third, because
+      the faster booster also carries its noise to the folding node over a wider band. The NMOS
+      booster margins fell to 58.6 degrees at tt and 56.4 at ss_cold (60.2 and 65.8 before), so
+      the change was not kept. Shorter booster sinks (0.3 um) to move its second pole lost the
+      operating point.
+   #. Sinks half as wide at 0.5 um: 78.51 and 76.80 dB, but check_x_ratio fell to 0.983, because
+      the sinks left saturation. At 0.25 um and half the width: 75.10 and 74.16 dB. The sinks'
+      conductance, not their capacitance, carries most of the booster noise at VRN near 0.17 V.
+
+   A differential load of 2.4 pF across the outputs in P1 alone, tried on a copy of the noise deck,
+   lowered the P1 readout at tt from 237 to 154 uV (about +1.4 dB), and 1 pF from each output to
+   ground gave 198 uV. In ``integrator1`` with P1 transmission gates its operating point failed in
+   the held P2 copy, where the load floats, so it was not kept.
+
+   80 dB at ff_hot needs the in-band variance at 0.26 of today's. The OTA gives 84 to 95% of it
+   and the NMOS boosters 56 to 61%, so even boosters without noise leave about 79.4 dB. A quieter
+   main path (sinks and top sources at lower gm/I, a wider pair within Cin) and the P1 load are
+   both needed. Scaling the whole stage-one OTA for 80 dB would take about 2.5 times its 1.2 mW,
+   well past the 2 mW budget, within the 22 ns settling. The row stays open at 75.8 dB.
+
 Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at least 1.2)
    #. 25 uA boosters: 65 to 85 degrees, but the slowest booster crossed at 0.43 to 0.73 times the main
       loop, with the PMOS boosters starved by wide single fingers.
