@@ -111,12 +111,14 @@ let linear_ns = settle_ns-slew_ns
 let slew_v_per_us = 0.8*step/(t90-t10)/2*1e-6
 let step_v = step
 
-* ERROR AT 15 AND 22 NS
+* ERROR FROM 15 AND 22 NS ON
+* Each is the largest error from that time to the end of P2, so a ring that crosses zero near 15 ns
+* cannot pass for a fast decay in the model's fit.
 let errpct = 100*err
 let t15 = t2 + 15e-9
 let t22 = t2 + 22e-9
-meas tran error15_pct find errpct at=$&t15
-meas tran error22_pct find errpct at=$&t22
+meas tran error15_pct max errpct from=$&t15 to=$&tfinal
+meas tran error22_pct max errpct from=$&t22 to=$&tfinal
 
 * OUTPUT COMMON MODE AT 15 NS
 * Taken against its own settled value at tfinal, not against VOCM, because the switched-capacitor

@@ -325,3 +325,20 @@ Folding nodes off their references (booster_hold, at most 5 mV)
 
    The change was not kept, because it gives up a met booster margin for a static error at the
    folding nodes. Best figure 5.1 mV at ff_hot on the attempt, 14 mV on the OTA as built.
+
+Model settling fit on a ringing step
+   With 25 of the 30 sink fingers on the common-mode loop, the drawn first integrator's step error at
+   tt crosses zero about 15 ns into P2 (0.017%), swings back to 0.12% at 18 ns and then decays. Read
+   at 15 and 22 ns alone, the error seemed to grow (0.018% and 0.053%), so the model bench stopped
+   with "settling errors do not decay" on the extracted cells at tt. ``settle`` now prints the
+   largest error from 15 ns and from 22 ns to the end of P2, which the fit takes as its envelope
+   (0.135% and 0.053% at tt, time constant 7.4 ns, model SNDR 72.95 dB).
+
+Model fault refused, then caught at one corner
+   The first planted model fault (the replica top source MB2 drawn 1 um wide) had no build step, so
+   the copy kept the clean layout and signoff refused the stale extraction. The fault now redraws and
+   re-extracts the cells, and the slip is the cascode-bias diode MB9 drawn 0.42 um wide instead of
+   4.2 um. On the extracted cells it pulls the OTA's 40 dB swing from 0.877 to 0.653 V at tt and to
+   0.492 V at ss_cold, under the 0.5 V that stage one reaches. The model SNDR then reads 61.3 dB at
+   ss_cold and 73.2 dB at tt, so the row is caught at ss_cold only. No slip was found in the time
+   that moves the row at every corner without breaking an operating point.

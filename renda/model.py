@@ -39,7 +39,7 @@ RESIDUAL_WORDS = 1024
 LSB12_PER_DATA = 1 / 16
 SEEDS = {"sndr": 11, "offset_positive": 12, "offset_negative": 13}
 
-# settling error is read at these times after P2 starts
+# settling error is read from these times after P2 starts to its end
 EARLY_NS, LATE_NS = 15.0, 22.0
 
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"

@@ -215,7 +215,7 @@ x1[n+1] = x1[n] + 0.2 (u[n] - v[n] Vref), x2[n+1] = x2[n] + 0.5 x1[n] - 0.25 v[n
 v[n] = sign(x2[n]), with what the corner benches measure added to it:
 - each integrator's leak from the OTA's DC gain under its own load (`benches/model_ota.sp`);
 - incomplete settling of stage one, as slewing followed by one time constant, fitted to the error
-  that `settle` reads 15 and 22 ns after P2 starts;
+  that `settle` reads from 15 and from 22 ns after P2 starts on (the largest error to the end of P2);
 - clipping of both integrators at the OTA's swing at 40 dB gain (`benches/model_ota.sp`);
 - input-referred thermal noise from `.noise` (`benches/noise.sp`, the deck of the `noise` bench), an
   estimate, drawn from a seeded Gaussian generator;
