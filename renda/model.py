@@ -169,10 +169,12 @@ def settling(early_pct, late_pct, step_v):
 
 
 def parameters(blocks):
-    """Model parameters from the block figures; without a noise run the model is noise-free."""
-    ota, settle = blocks["model_ota"], blocks["settle"]
+    """Model parameters from the block figures; without a settling or noise run that part is ideal."""
+    ota = blocks["model_ota"]
     found = {"GAIN_INT1_DB": ota["gain_int1_db"], "GAIN_INT2_DB": ota["gain_int2_db"], "SWING_V": ota["swing_v"]}
-    found |= settling(settle["error15_pct"], settle["error22_pct"], settle["step_v"])
+    if "settle" in blocks:
+        settle = blocks["settle"]
+        found |= settling(settle["error15_pct"], settle["error22_pct"], settle["step_v"])
     if "noise" in blocks:
         # white over the Nyquist band, of which 1/OSR falls in band
         found["NOISE_UV"] = blocks["noise"]["inband_uv"] * math.sqrt(OSR)

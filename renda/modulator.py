@@ -84,10 +84,12 @@ def main():
         figures = measure(folder / "modulator.txt", vdd, vind, vref)
 
         # NOISE-FREE MODEL
-        # Same reset and lead-in, with this corner's gain, swing and settling. It takes no offset:
-        # the offset deck would add 75 CPU-seconds to each of the twelve runs, and offsets of 1 mV
-        # at the comparator and 0.2 mV at stage one moved no count in the model's sweep at tt.
-        blocks = {name: simulate(name, folder, header, netlist) for name in ("model_ota", "settle")}
+        # Same reset and lead-in, with this corner's gain and swing. It takes no offset and no
+        # settling: each deck would add a minute or more to every one of the twelve runs, offsets of
+        # 1 mV at the comparator and 0.2 mV at stage one moved no count in the model's sweep at tt,
+        # and with and without the settling figures the model gave the same count at every corner
+        # and input.
+        blocks = {"model_ota": simulate("model_ota", folder, header, netlist)}
         model = parameters(blocks) | {"VREF": vref, "DC_V": vind, "RESET_CLOCKS": RESET_CLOCKS,
                                       "CLOCKS": RESET_CLOCKS + LEAD_IN_CLOCKS + COUNTED_CLOCKS + 2}
         run_model(folder / "model", model)
@@ -96,7 +98,7 @@ def main():
         print(f"modulator: {error}", file=sys.stderr)
         return 1
 
-    for name, value in (power | blocks["model_ota"] | blocks["settle"] | figures).items():
+    for name, value in (power | blocks["model_ota"] | figures).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from renda.model import BenchError, figures, settling
+from renda.model import BenchError, figures, parameters, settling
 from renda.modulator import COUNTED_CLOCKS, agreement, model_ones
 
 
@@ -44,3 +44,11 @@ def test_one_count_at_a_quarter_density():
     found = agreement(64, 65, -0.5, 1.0)
     assert found["model_agreement_pct"] == pytest.approx(100 / 256)
     assert found["model_agreement_rel_pct"] == pytest.approx(100 / 64)
+
+
+def test_parameters_without_settling_run_leave_settling_ideal():
+    ota = {"gain_int1_db": 60.0, "gain_int2_db": 66.0, "swing_v": 0.8}
+    found = parameters({"model_ota": ota})
+    assert found == {"GAIN_INT1_DB": 60.0, "GAIN_INT2_DB": 66.0, "SWING_V": 0.8}
+    settle = {"error15_pct": 100 * math.exp(-5.0), "error22_pct": 100 * math.exp(-22 / 3.0), "step_v": 0.4}
+    assert "TAU_NS" in parameters({"model_ota": ota, "settle": settle})
