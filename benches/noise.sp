@@ -16,7 +16,7 @@ First integrator thermal noise from .noise, an estimate
 * noise, to 100 GHz. Inductors of 1e12 H only set the DC point of nodes that float in each phase.
 
 * the capacitances of each side are measured on the held P2 copy and set before the noise runs
-.param csp=1p coffp=1p cinp=0 cpp=0 csn=1p coffn=1p cinn=0 cpn=0 cdrive=1 chold=1 ota_alone=0
+.param csp=1p coffp=1p cinp=0 cpp=0 csn=1p coffn=1p cinn=0 cpn=0 cdrive=1 chold=1
 * Charge that one phase leaves on Cf, over Cs. It is the charge on the S side of Cs, Coff and Cp less
 * the part that X holds there through the other phase, written out so that S shows its zero weight.
 .func cfp(b, s, x) {(s - b) + coffp/csp*(s - x) + cpp/csp*s - (1 + coffp/csp + cpp/csp)*(s - (1 + cinp/coffp)*x)}
@@ -39,10 +39,6 @@ rtrim0 trim0 0 1k
 xbias trim3 trim2 trim1 trim0 vcmi vocm ib1 ib2 vdd 0 biasgen
 xload1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* The OTA alone for the noise factor is a circuit of its own, because the operating point of all
-* three copies together failed at ss_hot.
-.if (ota_alone == 0)
 
 * every copy gets its own noiseless 20 uA, since they cannot share IB1
 ira vdd ib1a 20u
@@ -102,26 +98,6 @@ er1p r1p 0 vol='cfp(v(xa.bp), v(xa.sp), v(xap))'
 er1 r1 0 vol='cfp(v(xa.bp), v(xa.sp), v(xap)) - cfn(v(xa.bn), v(xa.sn), v(xan))'
 er2 r2 0 vol='cfn(v(xb.bn), v(xb.sn), v(xb.xn)) - cfp(v(xb.bp), v(xb.sp), v(xb.xp))'
 
-.else
-
-* OTA ALONE
-* Inputs held at AC and bias noiseless, so that all of its output noise is the OTA's own.
-* It is built from the OTA's core and CMFB subcircuits, because its input pair is read by
-* instance name and an extracted OTA renumbers its devices.
-iro vdd ib1o 20u
-xo oxn oxp o1p o1n ocmc ovbn ib1o orbp orbn vdd 0 ota_core
-xoc o1p o1n ocmc vocm ovbn off on on off off vdd 0 ota_cmfb
-xrop vdd orbp 0 rppd w=0.5u l=27u
-xron orbn 0 0 rppd w=0.5u l=27u
-elo1 elo1 0 vol='v(ovbn)+5*((v(o1p)+v(o1n))/2-v(vocm))'
-llo1 elo1 ocmc 1e12
-exo1 exo1 0 vol='v(vcmi)+0.5*(v(o1p)-v(o1n))'
-exo2 exo2 0 vol='v(vcmi)-0.5*(v(o1p)-v(o1n))'
-lxo1 exo1 oxp 1e12
-lxo2 exo2 oxn 1e12
-cxo1 oxp 0 1
-cxo2 oxn 0 1
-.endif
 
 .control
 set num_threads=1
@@ -256,16 +232,6 @@ let check_s = (v(r1p) - $r1p_base)/1e-3
 set check_s = "$&check_s"
 alter vsa dc=0
 
-* OTA NOISE FACTOR
-* Output noise of the OTA alone over its input pair's share at 20 MHz, which is well inside the
-* OTA's bandwidth and above most of the pair's flicker noise. The pair is found by its instance
-* path in ota.spice, which must follow any renaming there.
-alterparam ota_alone = 1
-reset
-noise v(o1p, o1n) vinp lin 1 20e6 20e6 1
-let factor = onoise_spectrum^2/(onoise_n.xo.xmain.xm1.nsg13_lv_pmos^2 + onoise_n.xo.xmain.xm2.nsg13_lv_pmos^2)
-set factor = "$&factor"
-
 * FIGURES
 * The terms share sources and are correlated within a phase, so the in-band total is taken from
 * the two readouts, not from the terms.
@@ -286,7 +252,6 @@ let k_without_cp = 1 + ($cinp + $cinn)/($coffp + $coffn) + ($cinp + $cinn)/($csp
 let k = (k_p + k_n)/2
 let driven_weight = $driven_weight
 let weight_ratio = driven_weight/k
-let ota_noise_factor = $factor
 let in_switch_uv = $b1_total*1e6
 let dac_switch_uv = $b2_total*1e6
 let ota_p1_uv = k*$x1_total*1e6
@@ -300,7 +265,7 @@ let thermal_snr_db = 10*log10(0.125/inband_var)
 let check_s_mv = $check_s
 echo "thermal noise below is an estimate from .noise with the switches held"
 print cin_p_ff cin_n_ff cs_p_ff cs_n_ff coff_p_ff coff_n_ff cf_p_ff cf_n_ff cp_p_ff cp_n_ff
-print k_without_cp k_p k_n k driven_weight weight_ratio ota_noise_factor
+print k_without_cp k_p k_n k driven_weight weight_ratio
 print in_switch_uv dac_switch_uv ota_p1_uv ota_p2_uv s_switch_uv
 print p1_uv p2_uv inband_uv thermal_snr_db
 print check_s_mv

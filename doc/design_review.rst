@@ -181,12 +181,13 @@ cells are named, and ``signoff/pending`` holds the rows still missed.
      - The readout's k left out the parasitic Cp of the S/F node, which joins in P2, and the X check
        only read the formula's own coefficient.
      - blocks noise_snr
-     - k = 1 + Cin/Coff + Cin/Cs + (Cp/Cs)(1 + Cin/Coff), with Cp measured on the held P2 copy. A
-       differential current across the input pair's drains drives X as the pair's own noise does, and
-       the charge on Cf against a drive at B gives the weight it sees. A source in series with the
-       gates leaves the gate charge out of X and read 1.072 against 1.176 on the schematic, so it was
-       not used.
-     - ``noise`` at every corner (row noise_weight): 0.9991 to 1.0004 on the schematic, 1.035 at tt
-       and 1.037 at ff_hot on the extracted cells (still open). thermal_snr_db 74.0 to 79.3 dB on the
-       schematic, 75.4 dB at tt and 72.3 dB at ff_hot extracted. The bench prints each device
-       group's share of both readouts.
+     - k = 1 + Cin/Coff + Cin/Cs + (Cp/Cs)(1 + Cin/Coff) for each side, with Cp measured on the held
+       P2 copy. A differential current across the input pair's drains drives X as the pair's own
+       noise does, and the charge on Cf against a drive at B gives the weight it sees. A source in
+       series with the gates leaves the gate charge out of X and read 1.072 against 1.176 on the
+       schematic, so it was not used. The OTA-alone copy, whose operating point needed ngspice's
+       transient fallback at ss_cold, is removed.
+     - ``noise`` (row noise_weight): 0.9991 to 1.0004 on the schematic at every corner, 0.9988 at tt
+       and 0.9991 at ff_hot extracted. thermal_snr_db 74.0 to 79.3 dB on the schematic, 75.1 dB at
+       tt and 72.0 dB at ff_hot extracted. The bench prints each device group's share of both
+       readouts.

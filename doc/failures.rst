@@ -223,25 +223,30 @@ Thermal noise (noise_snr, at least 80 dB)
    conductance (noise factor 5.4 at 20 MHz at tt), so a quieter booster is the next step. Best
    figure 75.7 dB at ff_hot. The clean-clone CI run of e03b1d0 reads 77.3, 79.8, 75.6 and 74.6 dB at
    tt, ss_cold, ss_hot and ff_hot. With Cp in k (see the weight note below) the bench reads 76.8,
-   79.3, 75.1 and 74.0 dB on the schematic and 75.4 dB at tt and 72.3 dB at ff_hot on the extracted
+   79.3, 75.1 and 74.0 dB on the schematic and 75.1 dB at tt and 72.0 dB at ff_hot on the extracted
    cells.
 
 Weight on X in the noise readout (noise_weight, 0.99 to 1.01)
    The readout's k left out the parasitic Cp of the S/F node, which joins the charge balance in P2.
    k now adds (Cp/Cs)(1 + Cin/Coff), with Cp measured on the held P2 copy, and a differential current
-   across the input pair's drains checks it, read as the charge on Cf against a drive at B. On the
-   schematic the ratio reads 0.9991 to 1.0004 at the four corners (Cp 62 to 64 fF, k 1.155 to
-   1.196). On the extracted cells it reads 1.035 at tt (k 1.677, driven 1.735, Cp 311 fF, Cin
-   182 fF) and 1.037 at ff_hot, so the row is missed there.
+   across the input pair's drains checks it, read as the charge on Cf against a drive at B.
+
+   #. One k from side P's capacitances: 0.9991 to 1.0004 on the schematic at the four corners, but
+      1.035 at tt and 1.037 at ff_hot on the extracted cells (k 1.677 against 1.735 driven). Side N
+      of the drawn cell carries 208 fF at X and 373 fF at S/F against 182 and 311 fF on side P, and
+      the differential drive sees the mean of the two sides' weights.
+   #. Each side with its own k: 0.9991 to 1.0004 on the schematic, 0.9988 at tt and 0.9991 at
+      ff_hot on the extracted cells (k 1.738 and 1.823).
 
    A source in series with the pair's gates, on a copy of the cell with the gates on their own node,
    gave 1.663 at tt on the extracted cells but 1.072 on the schematic, where k and the current drive
    agree at 1.176. The OTA then holds the gate still, so the gate's own 55 fF drops out of X's node,
-   which the pair's channel noise does not do. That drive was therefore not kept. On the extracted
-   cells X takes about 12 fF more under the pair's own drive than the Cin read with the outputs held
-   (S moves 1.153 times X against 1 + Cin/Coff = 1.144), which accounts for about two thirds of the
-   gap. Tying every coupling from X, S and F to another moving net to VSS instead widened the gap to
-   4.5%, so the rest of the cause is not found.
+   which the pair's channel noise does not do, and that drive was not kept.
+
+OTA noise factor at ss_cold
+   The schematic copy of the OTA alone, which gave the noise factor, reached its operating point at
+   ss_cold only through ngspice's transient fallback, with its inputs left near 0 V in place of VCMI.
+   The copy is removed, and the bench prints each device group's share of both readouts instead.
 
 Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at least 1.2)
    #. 25 uA boosters: 65 to 85 degrees, but the slowest booster crossed at 0.43 to 0.73 times the main

@@ -174,7 +174,9 @@ figures as below.
 
 The `ota_ac` differential loops use the whole `ota` cell, so they are extracted; its common-mode,
 booster and swing copies are built from the OTA's subcircuits and stay on the schematic. The
-`noise` bench reads the OTA's noise factor on a schematic copy for the same reason. The drawn
+`noise` bench prints each device group's share of its two readouts in place of the OTA's noise
+factor, whose schematic copy reached its operating point only through ngspice's transient fallback
+at ss_cold. The drawn
 `integrator1` still settles slowly (27.0 to 36.9 ns), and its two sides are not drawn alike, which
 gives a systematic offset of about 4 mV. Both are open in `signoff/pending` and described in
 `doc/failures.rst`.
