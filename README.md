@@ -82,7 +82,7 @@ a shared 8-core machine, so each figure may be about 20% off. Runs on the same d
 |---|---|
 | `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench with its gain and settling decks and the model about 1300 to 1400 extracted |
 | `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
-| `model` | about 95 to 100 with its own noise copy; 143 at ff_hot extracted on the `noise` deck (gain deck 4, settling deck 77, noise deck 45, model runs 17) |
+| `model` | about 95 to 100 with its own noise copy; 105 to 143 at ff_hot extracted on the `noise` deck (gain deck 3 to 4, settling deck 55 to 77, noise deck 32 to 45, model runs 15 to 17) |
 | `int1_step` | 58 to 61 |
 | `settle` | 54 to 55 (schematic), 61 to 66 (extracted) |
 | `cal_cm` | 37 to 47 |
