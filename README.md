@@ -82,7 +82,7 @@ a shared 8-core machine, so each figure may be about 20% off. Runs on the same d
 |---|---|
 | `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench with its gain and settling decks and the model about 1300 to 1400 extracted |
 | `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
-| `model` | about 95 to 100 with its own noise copy; 143 at ff_hot extracted on the `noise` deck (gain deck 4, settling deck 77, noise deck 45, model runs 17) |
+| `model` | about 95 to 100 with its own noise copy; 105 to 143 at ff_hot extracted on the `noise` deck (gain deck 3 to 4, settling deck 55 to 77, noise deck 32 to 45, model runs 15 to 17) |
 | `int1_step` | 58 to 61 |
 | `settle` | 54 to 55 (schematic), 61 to 66 (extracted) |
 | `cal_cm` | 37 to 47 |
@@ -174,7 +174,9 @@ figures as below.
 
 The `ota_ac` differential loops use the whole `ota` cell, so they are extracted; its common-mode,
 booster and swing copies are built from the OTA's subcircuits and stay on the schematic. The
-`noise` bench reads the OTA's noise factor on a schematic copy for the same reason. The drawn
+`noise` bench prints each device group's share of its two readouts in place of the OTA's noise
+factor, whose schematic copy reached its operating point only through ngspice's transient fallback
+at ss_cold. The drawn
 `integrator1` still settles slowly (27.0 to 36.9 ns), and its two sides are not drawn alike, which
 gives a systematic offset of about 4 mV. Both are open in `signoff/pending` and described in
 `doc/failures.rst`.
