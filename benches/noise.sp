@@ -99,6 +99,11 @@ er1 r1 0 vol='cfp(v(xa.bp), v(xa.sp), v(xap)) - cfn(v(xa.bn), v(xa.sn), v(xan))'
 er2 r2 0 vol='cfn(v(xb.bn), v(xb.sn), v(xb.xn)) - cfp(v(xb.bp), v(xb.sp), v(xb.xp))'
 
 
+* START POINT
+* With most of each sink on CMC, the held copies found no operating point from the all-zero guess
+* on the drawn cells at ss_cold, so the bias outputs and both copies' outputs are seeded.
+.nodeset v(vcmi)=0.3 v(vocm)={vdd/2} v(a1p)={vdd/2} v(a1n)={vdd/2} v(b1p)={vdd/2} v(b1n)={vdd/2} v(ib1a)=0.45 v(ib1b)=0.45 v(ib1)=0.45 v(ib2)=0.45
+
 .control
 set num_threads=1
 
