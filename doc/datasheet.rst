@@ -431,23 +431,27 @@ Known limits
 These rows are not met. Each is listed in ``signoff/pending`` with its best figure, and
 ``doc/failures.rst`` holds every attempt.
 
-- Stage-one settling (26.4 to 36.3 ns against 22 ns) and the P1 error at X (1.43 mV at ss_hot
-  against 0.1 mV) on the drawn first integrator. Its OTA input X carries 204 to 240 fF of wiring
-  from a long bus. The schematic settles in 9.5 to 23.5 ns. A compact floor plan with the OTA beside
-  the Coff units is the next layout.
+- Stage-one settling on the drawn first integrator (22.9 ns at tt to 33.8 ns at ss_hot against
+  22 ns) and the P1 error at X (1.48 mV at ss_hot against 0.1 mV). Its OTA input X carries 204 to
+  240 fF of wiring from a long bus. The schematic settles in 10.1 to 20.4 ns. A compact floor plan
+  with the OTA beside the Coff units is the next layout.
+- The output common mode 15 ns into the settling step (8.1 mV at ss_cold on the schematic against
+  5 mV).
 - Stage-one offset before calibration (3-sigma band -3.61 to 9.80 mV against 1 mV). The two sides
   of the drawn integrator are not mirror images, which leaves a systematic offset of about 3 mV.
-  Calibration removes it from the words (0.033 LSB left in the model), but the specification
-  limits the offset before calibration.
-- Thermal-noise SNR (74.3 dB at ff_hot against 80 dB). The switch terms read about six times
-  kT/C, and the NMOS boosters add noise at the folding nodes.
-- The booster loops: phase margin 55.9 degrees at ff_hot on the stage-two PMOS booster, crossover
-  at 0.88 to 0.91 times the main loop's against 1.2, and a static folding-node error of 13.7 mV at
+  Calibration removes it from the words, but the specification limits the offset before
+  calibration.
+- Thermal-noise SNR (72.0 dB at ff_hot to 78.0 dB at ss_cold on the drawn cells against 80 dB),
+  now with the S/F node's parasitic in the weight on X. The switches sit at or below kT/Cs, and the
+  NMOS boosters give about half to three quarters of each phase's noise at the folding nodes.
+- The booster loops: phase margin 56.0 degrees at ff_hot on the stage-two PMOS booster, crossover
+  at 0.92 to 0.98 times the main loop's against 1.2, and a static folding-node error of 14.1 mV at
   ff_hot against 5 mV.
-- The SNDR stretch goal of 74 dB (72.6 to 74.0 dB) and the offset stretch goal of 0.5 mV.
-- The planted circuit fault for the model (a bias replica drawn at a tenth of its width) is not
-  caught by a model row. Under it signoff refuses the extracted cells, whose schematic no longer
-  matches, so the model bench gives no value.
+- The SNDR stretch goal of 74 dB and the offset stretch goal of 0.5 mV.
+
+The figures in this list are from single ``signoff sim`` runs on commit 7ebcb04 and the commits
+just before it. The other figures of this datasheet are from the clean-clone CI run of 34c2e4b,
+before the sink split, the lifted VRN and the corrected noise weight.
 
 The model's thermal noise is an estimate from ``.noise`` with the switches held, not a transient
 noise run. The model takes the OTA's swing from a schematic copy of the OTA core, because that copy is built

@@ -191,3 +191,62 @@ cells are named, and ``signoff/pending`` holds the rows still missed.
        and 0.9991 at ff_hot extracted. thermal_snr_db 74.0 to 79.3 dB on the schematic, 75.1 dB at
        tt and 72.0 dB at ff_hot extracted. The bench prints each device group's share of both
        readouts.
+   * - R20
+     - The in-band noise is the OTA's, and the NMOS boosters alone give 54 to 72% of each phase's
+       variance. No single change reaches 80 dB at ff_hot within 2 mW.
+     - blocks noise_snr
+     - The cascode-bias device MB7C doubled, which lifts VRN from 0.14 to 0.18 V at tt for less sink
+       conductance at no current. Boosters at twice the current, narrower or shorter sinks and a
+       P1-only output load were tried and not kept (Design failures, "Thermal noise").
+     - ``noise`` at every corner, printing each device group's share: 72.0 dB at ff_hot to 78.0 dB
+       at ss_cold on the drawn cells (still open). ``ota_ac`` on the drawn ota: every OTA row met,
+       swing 0.677 V at ss_hot.
+   * - R21
+     - The planted model fault had no build step, so signoff refused its stale extraction and the
+       fault was never judged.
+     - leaves fault_model uncaught
+     - ``build = "make -B extracted"``, and the slip is now the cascode-bias diode MB9 drawn 0.42 um
+       wide instead of 4.2 um.
+     - The fault at every corner in CI. On single runs its model SNDR read 61.3 dB at ss_cold, so the
+       row is caught there, and 73.2 dB at tt, where it is not.
+   * - R22
+     - The twelve modulator decks start about 10 minutes into CI, and each also ran the settling
+       deck for the agreement model.
+     - blocks CI on a 2-core machine
+     - The locked limits list the modulator rows first. The agreement model runs without the
+       settling deck, because with and without its figures the model gave the same ones count at
+       all four corners and all three inputs (64, 128 and 192).
+     - ``.ci/run`` prints its wall and CPU time, and the README records them. A 2-core machine needs
+       at least 115 minutes for the modulator decks alone, which stays out of reach.
+   * - R23
+     - With no mismatch, the offset on the extracted cells is 3.93 mV because the two sides are not
+       drawn alike at X, S and K.
+     - blocks int1_offset
+     - Two mirrored halves with X, S and K matched within 1 fF.
+     - Not built yet. ``offset`` at tt, 30 samples (still open).
+   * - R24
+     - The drawn integrator carries 204 to 240 fF of wiring on X from a long bus, with X and S on the
+       bottom plates, and the layout script is a general placer and router.
+     - blocks int1_settle and int1_x_error extracted
+     - A hand-planned script with the OTA on the symmetry axis and each half's capacitors beside it.
+     - Not built yet. ``settle`` of ``signoff/integrator1.toml`` at every corner (still open).
+   * - R25
+     - At ss_cold stage one settled in 23.5 ns on the schematic, with a tail that was taken to follow
+       the output common mode.
+     - blocks int1_settle on the schematic
+     - 25 of the 30 sink fingers on CMC in place of 15, and the CMFB refresh switches at the outputs
+       four times wider. With an ideal CMFB the tail stayed, so it follows X, and a smaller CMC share
+       made it worse.
+     - ``settle`` on the schematic: 10.1 to 20.4 ns at every corner (met). The output common mode 15
+       ns into P2 (row int1_cm_recovery) reads 8.1 mV at ss_cold (still open).
+   * - R26
+     - RBP takes 22.6 fF from OUTP and 12.8 fF from XP against under 1 fF from side N.
+     - adds to R23
+     - The bias resistors and their tracks behind a VSS shield, off the signal routing.
+     - Not built yet, as R23.
+   * - R27
+     - Two pieces of metal connect to no device, and the modulator bench shunts every node with
+       1 TOhm to keep the solver going.
+     - hides a layout fault
+     - Remove them in the redrawn cell, then the shunt.
+     - Not built yet. ``modulator`` at every corner without the shunt.

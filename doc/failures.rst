@@ -347,3 +347,11 @@ Model fault refused, then caught at one corner
    0.492 V at ss_cold, under the 0.5 V that stage one reaches. The model SNDR then reads 61.3 dB at
    ss_cold and 73.2 dB at tt, so the row is caught at ss_cold only. No slip was found in the time
    that moves the row at every corner without breaking an operating point.
+
+Noise bench operating point at ss_cold
+   With 25 of the 30 sink fingers on CMC, the noise bench found no operating point on the drawn cells
+   at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed, and the
+   model bench, which runs the same deck, gave no figures there. Seeding VCMI, VOCM, both held copies'
+   outputs and the bias currents with a nodeset brings it through dynamic gmin stepping (78.0 dB,
+   weight ratio 0.99995). A common-mode servo gain of 1 in place of 5 in the held copies also
+   converged, and was not kept, because the seed changes no figure.

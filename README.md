@@ -80,9 +80,9 @@ a shared 8-core machine, so each figure may be about 20% off. Runs on the same d
 
 | Bench | CPU seconds a run |
 |---|---|
-| `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench with its gain and settling decks and the model about 1300 to 1400 extracted |
+| `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench adds the gain deck and the model, about 20 s, since the settling deck was left out |
 | `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
-| `model` | about 95 to 100 with its own noise copy; 105 to 143 at ff_hot extracted on the `noise` deck (gain deck 3 to 4, settling deck 55 to 77, noise deck 32 to 45, model runs 15 to 17) |
+| `model` | about 105 to 110 extracted on commit 7ebcb04 (gain deck 4 to 5, settling deck 54 to 59, `noise` deck 29 to 32, model runs 15) |
 | `int1_step` | 58 to 61 |
 | `settle` | 54 to 55 (schematic), 61 to 66 (extracted) |
 | `cal_cm` | 37 to 47 |
@@ -230,9 +230,18 @@ and `integrator1` extracted, and then runs the model for a -6 dBFS sine of 16384
 calibration (sndr_db on full-precision words, sndr12_db on 12-bit words), compares every sinc3 word
 with the numpy `renda.sinc3` on the same bitstream (sinc3_mismatch_words), and injects a 1 mV offset
 of each sign into a calibrated run (cal_residual_lsb, in 12-bit LSB). The `modulator` bench
-(`renda/modulator.py`) runs the transistor deck, then the gain and settling decks, and then the
-noise-free model from the same reset and 16-clock lead-in, without offsets. It prints the ones density, swings and
+(`renda/modulator.py`) runs the transistor deck, then the gain deck, and then the noise-free model
+from the same reset and 16-clock lead-in, without offsets and with complete settling. With and
+without the settling figures of `settle`, the model gave the same ones count at all four corners and
+all three inputs (model bench runs on commit 7ebcb04), so that deck is left out of the twelve
+modulator runs. It prints the ones density, swings and
 power of the transistors and both agreement figures. No bench reads another bench's results.
+
+The planted circuit fault for the model, `tests/faults/ota_cascode_bias_width.patch`, draws the
+OTA's cascode-bias diode MB9 at a tenth of its width. Its `[[fault]]` redraws and extracts the cells
+in the copy, because the layout is drawn from the schematic. On single runs before CI it pulled the
+OTA's 40 dB swing to 0.49 V at ss_cold and the model SNDR there to 61.3 dB, so `model_sndr` catches
+it at ss_cold. At tt the swing stays at 0.65 V and the SNDR at 73.2 dB, so the other corners do not.
 
 `make sweeps` runs the model at tt outside CI over comparator offsets of -1, 0 and 1 mV and int1
 offsets of -0.2, 0 and 0.2 mV at vind = -0.5 V, and over DC inputs from -1.0 to 1.0 V after
@@ -282,7 +291,9 @@ Two commands do all the work:
     make          # the whole modulator at typical: ones density, integrator swings and power per input
     make test     # what CI runs: the layout and its extraction, signoff run on each configuration, pytest
 
-One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
+On a fresh clone `make` first draws and extracts `ota` and `integrator1`, because every bench target
+depends on the extracted netlists, which are remade when the layout script or a drawn cell's
+schematic changes. One bench at one corner runs with `make BENCH CORNER=ss_cold`, for the benches `startup clocks
 bootswitch comparator ota_ac ota_start settle offset noise int1_step cal_cm modulator model logic
 flow`. `make crossings` runs each block's shortest bench at the crossings, `make sweeps` the
 model's sweeps and `make powerup` the power-up run at ss_cold, all outside CI. `make datasheet RUN="..."` redraws the datasheet's curves from the
