@@ -28,7 +28,7 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 34c2e4b, in which `ota` and `integrator1`
+Every figure below is from the clean-clone CI run of commit 34c2e4b unless a row names 7ebcb04, in which `ota` and `integrator1`
 are simulated from their drawn layout with capacitance-only extraction (extracted) and the other
 blocks from their schematics with junction areas and estimated wire loads. The model rows are the
 real-number model with each corner's block parameters, themselves simulated extracted. The corners
@@ -38,14 +38,14 @@ The full table, with every corner, is in `build/signoff/renda/spec/table.md` aft
 
 | Figure | Limit | Result | Corner | Netlist, bench |
 |---|---|---|---|---|
-| Model SNDR, -6 dBFS, full-precision words after calibration | at least 70 dB (stretch 74) | 72.6 to 74.0 dB (73.7 at tt) | all four | model, `model` |
+| Model SNDR, -6 dBFS, full-precision words after calibration | at least 70 dB (stretch 74) | 72.4 to 73.7 dB, 2.4 dB of margin at ff_hot (CI of 7ebcb04, with the corrected noise weight) | all four | model, `model` |
 | Model SNDR on 12-bit words | | 66.7 to 67.1 dB | all four | model, `model` |
 | Model offset after calibration, 1 mV of either sign | at most 1 LSB | 0.033 to 0.035 LSB | all four | model, `model` |
 | Model sinc3 words against the numpy sinc3 | 0 | 0 | all four | model, `model` |
-| Model against transistors, ones in 256 clocks | at most 1% of the clocks | 0 to 0.39% (0 or 1 count); relative 0 to 1.56%, stretch missed at -0.5 V | all four, three inputs | extracted and model, `modulator` |
-| Ones-density error at vind = -0.5, 0, 0.5 V | at most 2% | 0 to 1.56% (65 ones at -0.5 V, 191 at 0.5 V) | all four | extracted, `modulator` |
+| Model against transistors, ones in 256 clocks | at most 1% of the clocks | 0 to 0.39% in eleven runs; ss_cold at -0.5 V gave no value (open) (CI of 7ebcb04) | all four, three inputs | extracted and model, `modulator` |
+| Ones-density error at vind = -0.5, 0, 0.5 V | at most 2% | 0 to 1.56% in eleven runs; ss_cold at -0.5 V gave no value (open) (CI of 7ebcb04) | all four | extracted, `modulator` |
 | First and second integrator swing | at most 0.6 V | 0.506 to 0.522 V, 0.342 to 0.379 V | all four | extracted, `modulator` |
-| Power while converting | at most 2 mW | 1.831 to 1.836 mW | tt | extracted, `modulator` |
+| Power while converting | at most 2 mW | 1.829 to 1.833 mW (CI of 7ebcb04) | tt | extracted, `modulator` |
 | OTA gain, stage-one and stage-two load | at least 50 dB | 61.2 to 67.8 dB, 66.0 to 75.1 dB | all four | extracted, `ota_ac` |
 | OTA phase margin, stage one and stage two | at least 60 deg | 81.7 to 85.0 deg, 88.8 to 92.3 deg | all four | extracted, `ota_ac` |
 | OTA swing at 40 dB gain | at least 0.6 V | 0.738 to 0.978 V | all four | schematic copy of the OTA core, `ota_ac` |
@@ -54,8 +54,8 @@ The full table, with every corner, is in `build/signoff/renda/spec/table.md` aft
 | Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot, open), 60.2 to 65.8 deg | all four | booster copies in the extracted loop, `ota_ac` |
 | Slowest booster over the main crossover | at least 1.2 | 0.88 to 0.91 (open) | all four | as above, `ota_ac` |
 | Folding nodes after a supply ramp | at most 5 mV | 13.7 mV at ff_hot (open), 2.6 mV at ss_cold | ss_cold, ff_hot | extracted, `ota_start` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 26.4 to 36.3 ns (open) | all four | extracted, `settle` |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise) | at least 80 dB | 74.3 (ff_hot), 75.5, 77.3 dB (open); 80.0 dB at ss_cold | all four | extracted, `noise` |
+| Full-scale step, settling to 0.05% | at most 22 ns | 22.9 to 33.8 ns extracted (open); 10.1 to 20.4 ns on the schematic (single runs) (CI of 7ebcb04) | all four | extracted, `settle` |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise, weight on X with the S/F parasitic) | at least 80 dB | 73.4 to 78.0 dB (open) (CI of 7ebcb04) | all four | extracted, `noise` |
 | Stage-one output at the end of P1 after a 1.5 V step | at most 50 mV | 6.9 to 9.8 mV | all four | extracted, `int1_step` |
 | X less the offset after that step | at most 0.1 mV | 0.001 to 1.43 mV (open at ss_cold and ss_hot) | all four | extracted, `int1_step` |
 | OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.204 V, 0.275 V | ss_cold | extracted, `cal_cm` |
@@ -126,14 +126,15 @@ The modulator's bit sequence parts from the earlier one after some clocks with a
 numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
 swings stayed within their allowances, but int1_swing moves with the sequence.
 
-`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 34c2e4b took
-61 min 44 s of wall time and 412.5 CPU-minutes on 8 cores, against 60 minutes and an aim of 240
-CPU-minutes, so the CI limit is missed by 1 min 44 s. The twelve modulator runs take about 270 of the
-CPU-minutes, and they set the wall time: signoff queues its runs in the order of the rows, so the 30
-offset samples and the short benches of the earlier rows run first, and the modulator runs start about
-10 minutes in and need two rounds of about 24 minutes each on 8 cores. A power-up run outside CI
-shared the machine at the lowest priority during that run. The earlier clean-clone CI run of 9cb799f,
-without the model, the flow and the agreement decks, took 59 min 25 s and 316.9 CPU-minutes.
+`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 7ebcb04 (empty
+HOME, 8 cores) took 49 min 38 s of wall time and 350.1 CPU-minutes, inside the 60-minute limit and
+above the aim of 240 CPU-minutes. The modulator rows now come first in the row order, and the
+agreement model no longer runs the settling deck. That run ended SIGNOFF FAIL on one point alone: the
+modulator at ss_cold and vind = -0.5 V stopped with a timestep too small at VREFP at 13.2 us of
+14.1 us, so density, int1_swing, int2_swing and model_agreement had no value there. Those four rows
+are listed in `signoff/pending` with that reason, and the other eleven modulator runs met every row.
+A 2-core machine needs at least 115 minutes for the twelve modulator decks alone, so CI on 2 cores
+stays out of reach and is not met.
 
 ## Layout
 
