@@ -67,7 +67,7 @@ datasheet:
 layout:
 	$(LAYOUT_PYTHON) layout/renda.py
 
-build/layout/ota.gds build/layout/integrator1.gds &: layout/renda.py circuits/ota.spice circuits/integrator1.spice circuits/bootswitch.spice
+build/layout/ota.gds build/layout/integrator1.gds &: layout/renda.py renda/netlist.py circuits/ota.spice circuits/integrator1.spice circuits/bootswitch.spice
 	$(LAYOUT_PYTHON) layout/renda.py
 
 # Their extracted netlists, with parallel fingers merged for the benches of signoff/renda.toml
