@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from functools import partial
 
