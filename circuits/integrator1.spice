@@ -34,16 +34,16 @@ XMdnh BN DNHB VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.
 XMdnl BN DNL VREFN VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * SAMPLING CAPACITORS, 5 UNITS
-XCsp1 BP SP cap_cmim w=11.5u l=11.5u
-XCsp2 BP SP cap_cmim w=11.5u l=11.5u
-XCsp3 BP SP cap_cmim w=11.5u l=11.5u
-XCsp4 BP SP cap_cmim w=11.5u l=11.5u
-XCsp5 BP SP cap_cmim w=11.5u l=11.5u
-XCsn1 BN SN cap_cmim w=11.5u l=11.5u
-XCsn2 BN SN cap_cmim w=11.5u l=11.5u
-XCsn3 BN SN cap_cmim w=11.5u l=11.5u
-XCsn4 BN SN cap_cmim w=11.5u l=11.5u
-XCsn5 BN SN cap_cmim w=11.5u l=11.5u
+XCsp1 SP BP cap_cmim w=11.5u l=11.5u
+XCsp2 SP BP cap_cmim w=11.5u l=11.5u
+XCsp3 SP BP cap_cmim w=11.5u l=11.5u
+XCsp4 SP BP cap_cmim w=11.5u l=11.5u
+XCsp5 SP BP cap_cmim w=11.5u l=11.5u
+XCsn1 SN BN cap_cmim w=11.5u l=11.5u
+XCsn2 SN BN cap_cmim w=11.5u l=11.5u
+XCsn3 SN BN cap_cmim w=11.5u l=11.5u
+XCsn4 SN BN cap_cmim w=11.5u l=11.5u
+XCsn5 SN BN cap_cmim w=11.5u l=11.5u
 
 * SUMMING NODE
 XMshp SP P1 VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens first, at VCMI level
@@ -105,18 +105,18 @@ XCfn24 FN OUTN cap_cmim w=11.5u l=11.5u
 XCfn25 FN OUTN cap_cmim w=11.5u l=11.5u
 
 * OFFSET STORAGE, 6 UNITS
-XCop1 SP XP cap_cmim w=11.5u l=11.5u
-XCop2 SP XP cap_cmim w=11.5u l=11.5u
-XCop3 SP XP cap_cmim w=11.5u l=11.5u
-XCop4 SP XP cap_cmim w=11.5u l=11.5u
-XCop5 SP XP cap_cmim w=11.5u l=11.5u
-XCop6 SP XP cap_cmim w=11.5u l=11.5u
-XCon1 SN XN cap_cmim w=11.5u l=11.5u
-XCon2 SN XN cap_cmim w=11.5u l=11.5u
-XCon3 SN XN cap_cmim w=11.5u l=11.5u
-XCon4 SN XN cap_cmim w=11.5u l=11.5u
-XCon5 SN XN cap_cmim w=11.5u l=11.5u
-XCon6 SN XN cap_cmim w=11.5u l=11.5u
+XCop1 XP SP cap_cmim w=11.5u l=11.5u
+XCop2 XP SP cap_cmim w=11.5u l=11.5u
+XCop3 XP SP cap_cmim w=11.5u l=11.5u
+XCop4 XP SP cap_cmim w=11.5u l=11.5u
+XCop5 XP SP cap_cmim w=11.5u l=11.5u
+XCop6 XP SP cap_cmim w=11.5u l=11.5u
+XCon1 XN SN cap_cmim w=11.5u l=11.5u
+XCon2 XN SN cap_cmim w=11.5u l=11.5u
+XCon3 XN SN cap_cmim w=11.5u l=11.5u
+XCon4 XN SN cap_cmim w=11.5u l=11.5u
+XCon5 XN SN cap_cmim w=11.5u l=11.5u
+XCon6 XN SN cap_cmim w=11.5u l=11.5u
 
 * LEVEL SHIFT, 6 UNITS
 * Cls closes the OTA around itself in P1 and holds VOCM - VCMI, so X sits at VCMI plus the offset.

@@ -355,3 +355,16 @@ Noise bench operating point at ss_cold
    outputs and the bias currents with a nodeset brings it through dynamic gmin stepping (78.0 dB,
    weight ratio 0.99995). A common-mode servo gain of 1 in place of 5 in the held copies also
    converged, and was not kept, because the seed changes no figure.
+
+Mirrored first integrator, first cut
+   ``integrator1`` was redrawn as two mirrored halves over the OTA, with Coff beside the input pins,
+   the quiet nets on the top plates and the switches in three rows under the array. DRC and LVS pass
+   and S, F and K match between the sides within 0.05 fF, but the cut misses two budgets. S and F
+   together carry about 109 fF to other nets (53.6 fF on S and 75.6 fF on F, less their 10.3 fF
+   mutual part) against 100 fF. Of this, 36 fF is F to OUTP at the rims of the Cf units, where the
+   PCell's TopMetal1 overhangs nothing but its own bottom plate, and 23 fF is S to VSS under the Coff
+   bottom plates, so routing alone cannot close it. The cell is 478 x 415 um (0.198 mm^2) against
+   0.06 mm^2, because the bootstrapped switch is drawn as one row 115 um long and channel C holds 37
+   tracks. Both figures were read on the cell extracted with a temporary wrapper that brought the old
+   OTA's ports to the agreed edges, so X (85 to 92 fF, unmatched by 6.7 fF) still holds the wrapper's
+   own input routing.

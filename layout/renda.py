@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from renda.netlist import expand, flatten, microns, read_netlist  # noqa: E402
+from renda.netlist import flatten, microns, read_netlist  # noqa: E402
 
 # LAYERS
 ACTIV = (1, 0)
@@ -510,131 +510,120 @@ def draw_ota(layout):
     return top
 
 
-# BUS
+# BLOCKS
 
-class Sheet:
-    """One cell whose devices reach horizontal Metal2 tracks, one for each net.
+class Block:
+    """Devices of one cell, the Metal3 pins they leave and the vertical wires drawn to tracks."""
 
-    Pins above drop on Metal3 to an upper bus and pins below rise on Metal4 to a lower bus, so
-    the two never cross. A net on both buses is joined by a Metal4 riser left of every pin."""
-
-    def __init__(self, cell, spaced=()):
+    def __init__(self, cell):
         self.cell = cell
-        self.spaced = set(spaced)  # high-impedance nets: a narrow track with a track's room each side
-        self.above = []  # net, x, y
-        self.below = []
-        self.exports = []  # net, x, y_end
+        self.pins = []
+        self.verticals = []  # net, level, x, low, high
+
+    def pin_above(self, net, x, y):
+        self.pins.append((net, x, y))
+
+    def vertical(self, net, level, x, y1, y2, draw=True):
+        low, high = min(y1, y2), max(y1, y2)
+        for other, other_level, x_other, other_low, other_high in self.verticals:
+            if other != net and other_level == level and abs(x - x_other) < 0.7 and low < other_high + 0.5 and other_low < high + 0.5:
+                raise RuntimeError(f"{net} and {other} meet on Metal{level} at x {x:.2f}")
+        self.verticals.append((net, level, x, low, high))
+        if draw:
+            wire(self.cell, level, x, y1, x, y2)
+
+
+class Channel:
+    """Metal2 tracks stacked upward from y_bottom in the order given."""
+
+    def __init__(self, block, y_bottom, nets):
+        self.block = block
         self.tracks = {}
+        y = y_bottom
+        for net in nets:
+            width = SUPPLY_WIDTH if net in SUPPLY else 0.4
+            y += width / 2 + 0.5
+            self.tracks[net] = (snap(y), width)
+            y += width / 2 + 0.5
+        self.bottom, self.top = y_bottom, y
+        self.reach = {}
 
-    def pin_above(self, net, x, y, level=3):
-        if level != 3:
-            via_stack(self.cell, x, y, level, 3)
-        self.above.append((net, x, y))
+    def join(self, net, x, y, level=3):
+        """A vertical from a pin at (x, y) to the net's track."""
+        if net not in self.tracks:
+            raise RuntimeError(f"{net} has no track here")
+        track, _ = self.tracks[net]
+        self.block.vertical(net.rstrip("^"), level, x, y, track)
+        if level == 4:  # the via's Metal3 pad
+            self.block.vertical(net.rstrip("^"), 3, x, track - 0.25, track + 0.25, draw=False)
+        via_stack(self.block.cell, x, track, 2, level)
+        self.reach.setdefault(net, []).append(x)
 
-    def pin_below(self, net, x, y, level=4):
-        if level != 4:
-            via_stack(self.cell, x, y, level, 4)
-        self.below.append((net, x, y))
-
-    def export(self, net, x, y_end):
-        self.exports.append((net, x, y_end))
-
-    def track(self, net):
-        """Width of a net's track and the room it takes."""
-        if net in ("VDD", "VSS"):
-            return SUPPLY_WIDTH, TRACK + SUPPLY_WIDTH
-        if net in self.spaced:
-            return 0.2, 2 * TRACK + 0.2
-        return 0.4, TRACK + 0.4
-
-    def draw(self, y_top, order, left=None, labelled=None, mirror=False):
-        """Tracks downward from y_top, upper bus first; returns the bottom of the lower bus.
-
-        Nets take tracks in the given order, then in pin order; with mirror, the lower bus takes
-        them in reverse, so that the nets on either side of the gap come from one end of order.
-        With left given, the nets in labelled (all of order if None) run to the left edge."""
-        labelled = set(order if labelled is None else labelled)
-        above = {pin[0] for pin in self.above + self.exports}
-        below = {pin[0] for pin in self.below}
-        upper = list(dict.fromkeys([net for net in order if net in above or net not in below]
-                                   + [pin[0] for pin in self.above + self.exports]))
-        lower = list(dict.fromkeys([net for net in order if net in below] + [pin[0] for pin in self.below]))
-        if mirror:
-            lower = lower[::-1]
-        y = y_top
-        lower_tracks = {}
-        for nets, tracks in ((upper, self.tracks), (lower, lower_tracks)):
-            for net in nets:
-                width, room = self.track(net)
-                y -= room / 2
-                tracks[net] = (y, width)
-                y -= room / 2
-            y -= TRACK
-        xs = {}
-        for net, x, _ in self.above + self.exports:
-            xs.setdefault(net, []).append(x)
-        lower_xs = {}
-        for net, x, _ in self.below:
-            lower_xs.setdefault(net, []).append(x)
-        start = min([x for _, x, _ in self.above + self.below + self.exports] + ([left] if left is not None else []))
-        risers = [net for net in lower if net in self.tracks]
-        for index, net in enumerate(risers):
-            x = start - 1.0 - index * TRACK
-            xs.setdefault(net, []).append(x)
-            lower_xs[net].append(x)
-            wire(self.cell, 4, x, lower_tracks[net][0], x, self.tracks[net][0])
-            via_stack(self.cell, x, lower_tracks[net][0], 2, 4)
-            via_stack(self.cell, x, self.tracks[net][0], 2, 4)
-        self.left = start - 1.0 - len(risers) * TRACK
-        for tracks, points_of in ((self.tracks, xs), (lower_tracks, lower_xs)):
-            for net, (y_track, width) in tracks.items():
-                points = points_of.get(net, [])
-                x1 = min(points) if points else self.left
-                if left is not None and net in labelled:
-                    x1 = self.left
-                x2 = max(points) if points else x1 + 2.0
-                wire(self.cell, 2, x1 - 0.3, y_track, x2 + 0.3, y_track, width)
-        for net in lower:
-            self.tracks.setdefault(net, lower_tracks[net])
-        for net, x, y_pin in self.above:
-            y_track = self.tracks[net][0]
-            wire(self.cell, 3, x, y_pin, x, y_track)
-            via_stack(self.cell, x, y_track, 2, 3)
-        for net, x, y_pin in self.below:
-            y_track = lower_tracks[net][0]
-            wire(self.cell, 4, x, y_pin, x, y_track)
-            via_stack(self.cell, x, y_track, 2, 4)
-        self.exports = [(net, x, y - 1.0 if y_end is None else y_end) for net, x, y_end in self.exports]
-        for net, x, y_end in self.exports:
-            y_track = self.tracks[net][0]
-            wire(self.cell, 3, x, y_track, x, y_end)
-            via_stack(self.cell, x, y_track, 2, 3)
-        self.check()
-        return y
-
-    def check(self):
-        """Refuse two nets that drop on one Metal3 column."""
-        drops = [(net, x, min(y, self.tracks[net][0]), max(y, self.tracks[net][0]))
-                 for net, x, y in self.above + self.exports]
-        for net, x, y1, y2 in drops:
-            for other, x_other, y3, y4 in drops:
-                if other != net and abs(x - x_other) < 0.81 and y1 < y4 + 0.5 and y3 < y2 + 0.5:
-                    raise RuntimeError(f"{net} and {other} drop on one column at x {x:.2f}")
+    def draw(self, spans=None):
+        for net, (track, width) in self.tracks.items():
+            xs = self.reach.get(net, []) + list((spans or {}).get(net, ()))
+            if xs:
+                box(self.block.cell, METAL[2], min(xs) - 0.3, track - width / 2, max(xs) + 0.3, track + width / 2)
 
 
-# SHEET DEVICES
+# SMALL CELLS
+
+LEAF_TRACKS = {  # bottom up
+    "integrator1_inv": ["VSS", "A", "Y", "VDD"],
+    "integrator1_nand": ["VSS", "MID", "A", "B", "Y", "VDD"],
+    "bootswitch": ["VSS", "IN", "BOT", "OUT", "GATE", "MID", "HOLD", "CK", "CKB", "PGATE", "TOP", "VDD"],
+}
+LEAF_ORDER = {
+    "integrator1_inv": ["xmn", "xmp"],
+    "integrator1_nand": ["xmnb", "xmna", "xmpa", "xmpb"],
+    "bootswitch": ["xmchg", "xmpass", "xcb", "xmpu", "xmpd", "xmbot", "xmholdn", "xmholdp", "xmoff"],
+}
+ISOLATED = {"bootswitch": [["xmsw", "xmin"], ["xmcas"]]}  # NMOS on their own p-wells, drawn first
+
+
+def draw_leaf(layout, name, path):
+    """A gate or the bootstrapped switch: devices in a row under its own channel, and each port
+    leaving the top edge on Metal4. Returns the cell and the x of each port."""
+    ports, elements = read_netlist(os.path.join(ROOT, "circuits", path))[name]
+    devices = {element[0]: element for element in elements}
+    cell = layout.create_cell(name)
+    block = Block(cell)
+    x, tops = 0.0, []
+    for group in ISOLATED.get(name, []):
+        members = [(devices[item][2], microns(devices[item][3]["w"]), microns(devices[item][3]["l"]),
+                    int(devices[item][3].get("ng", 1)), devices[item][1]) for item in group]
+        slot = draw_isolated(block, members, x, 0.0)
+        tops.append(slot.top)
+        x = slot.right + 2.0  # nBuLay spacing
+    slots = draw_devices(block, [devices[item] for item in LEAF_ORDER[name]], x, 0.0)
+    drawn = sum(ISOLATED.get(name, []), []) + LEAF_ORDER[name]
+    if sorted(drawn) != sorted(devices):
+        raise RuntimeError(f"{name}: drawn {sorted(drawn)}, schematic {sorted(devices)}")
+
+    channel = Channel(block, max(tops + [slot.top for slot in slots]) + 0.5, LEAF_TRACKS[name])
+    for net, px, py in block.pins:
+        channel.join(net, px, py)
+    exits = {}
+    for index, port in enumerate(ports):
+        exits[port] = snap(slots[-1].right + 1.0 + index * TRACK)
+        channel.join(port, exits[port], channel.top, 4)
+    channel.draw()
+    return cell, exits
+
+
+# DEVICES
 
 class Slot:
     def __init__(self, left, right, top):
         self.left, self.right, self.top = left, right, top
 
 
-def draw_mos(sheet, model, w, l, ng, nets, x, y):
-    """A MOS with its left active edge at x and its bottom at y; pins drop to the bus.
+def draw_mos(block, model, w, l, ng, nets, x, y):
+    """A MOS with its left active edge at x and its bottom at y; its pins leave on Metal3.
 
     The gate is contacted left of the channel, the drains are joined on Metal2 above and the
     sources on Metal1 below, so the three pins sit on their own columns."""
-    cell = sheet.cell
+    cell = block.cell
     layout = cell.layout()
     kind = "pmos" if "pmos" in model else "nmos"
     device = pcell(layout, kind, {"model": model, "w": size(w), "l": size(l), "ng": ng})
@@ -652,7 +641,7 @@ def draw_mos(sheet, model, w, l, ng, nets, x, y):
     box(cell, GATPOLY, gate_x - 0.15, y + width + 0.1, x + gates[-1].right, y + width + 0.62)
     box(cell, CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
     via_stack(cell, gate_x, gate_y, 1, 3)
-    sheet.pin_above(gate, gate_x, gate_y)
+    block.pin_above(gate, gate_x, gate_y)
 
     # drains
     drain_y = y + width + 1.0
@@ -664,7 +653,7 @@ def draw_mos(sheet, model, w, l, ng, nets, x, y):
     first = x + (strips[1][0] + strips[1][1]) / 2
     wire(cell, 2, first, drain_y, drain_x, drain_y)
     via_stack(cell, drain_x, drain_y, 2, 3)
-    sheet.pin_above(drain, drain_x, drain_y)
+    block.pin_above(drain, drain_x, drain_y)
 
     # sources
     source_y = y - 0.55
@@ -673,56 +662,56 @@ def draw_mos(sheet, model, w, l, ng, nets, x, y):
         box(cell, METAL[1], x + left_edge, source_y, x + right_edge, y + 0.1)
     wire(cell, 1, x + strips[0][0] + 0.08, source_y, source_x, source_y)
     via_stack(cell, source_x, source_y, 1, 3)
-    sheet.pin_above(source, source_x, source_y)
+    block.pin_above(source, source_x, source_y)
 
-    end = draw_body_tap(sheet, kind, bulk, right + 2.6, y)
+    end = draw_body_tap(block, kind, bulk, right + 2.6, y)
     if kind == "pmos":
         box(cell, NWELL, x + active.left - 1.2, y - 1.0, end + 0.1, y + width + 0.9)
     return Slot(x + active.left - 1.0, end, drain_y + 0.3)
 
 
-def draw_body_tap(sheet, kind, net, x, y):
+def draw_body_tap(block, kind, net, x, y):
     name = "ntap1" if kind == "pmos" else "ptap1"
-    place(sheet.cell, pcell(sheet.cell.layout(), name, {"w": "1u", "l": "1u"}), x, y)
-    via_stack(sheet.cell, x + 0.5, y + 0.5, 1, 3)
-    sheet.pin_above(net, x + 0.5, y + 0.5)
+    place(block.cell, pcell(block.cell.layout(), name, {"w": "1u", "l": "1u"}), x, y)
+    via_stack(block.cell, x + 0.5, y + 0.5, 1, 3)
+    block.pin_above(net, x + 0.5, y + 0.5)
     return x + 1.24
 
 
-def draw_rppd(sheet, w, l, nets, x, y):
-    cell = sheet.cell
+def draw_rppd(block, w, l, nets, x, y):
+    cell = block.cell
     place(cell, pcell(cell.layout(), "rppd", {"w": size(w), "l": size(l), "Calculate": "w&l"}), x, y)
     bottom_y = y - 0.28
     top_y = y + l + 0.28
     via_stack(cell, x + w / 2, bottom_y, 1, 3)
-    sheet.pin_above(nets[0], x + w / 2, bottom_y)
+    block.pin_above(nets[0], x + w / 2, bottom_y)
     box(cell, METAL[1], x + 0.02, top_y - 0.15, x + w + 1.6, top_y + 0.15)
     via_stack(cell, x + w + 1.4, top_y, 1, 3)
-    sheet.pin_above(nets[1], x + w + 1.4, top_y)
+    block.pin_above(nets[1], x + w + 1.4, top_y)
     return Slot(x - 0.3, x + w + 1.8, top_y + 0.3)
 
 
-def draw_cap(sheet, nets, x, y):
+def draw_cap(block, nets, x, y):
     """One cap_cmim unit with both plates brought down below it as Metal3 pins."""
-    cell = sheet.cell
+    cell = block.cell
     place(cell, pcell(cell.layout(), "cmim", {"w": size(UNIT), "l": size(UNIT)}), x, y)
     top, bottom = nets
     box(cell, METAL[5], x + 1.0, y - 2.0, x + 2.0, y)
     via_stack(cell, x + 1.5, y - 1.6, 3, 5)
-    sheet.pin_above(bottom, x + 1.5, y - 1.6)
+    block.pin_above(bottom, x + 1.5, y - 1.6)
     box(cell, METAL[6], x + 5.2, y - 3.6, x + 7.0, y + 1.0)
     via_stack(cell, x + 6.1, y - 2.7, 3, 6)
-    sheet.pin_above(top, x + 6.1, y - 2.7)
+    block.pin_above(top, x + 6.1, y - 2.7)
     return Slot(x - 0.6, x + UNIT + 0.6, y + UNIT + 0.6)
 
 
-def draw_isolated(sheet, members, x, y):
+def draw_isolated(block, members, x, y):
     """NMOS in one isolbox: the p-well is the bulk net of the members, the n-ring goes to VDD."""
-    cell = sheet.cell
+    cell = block.cell
     cursor = x + 2.5
     tallest = 0.0
     for model, w, l, ng, nets in members:
-        slot = draw_mos(sheet, model, w, l, ng, nets, cursor + 1.0, y)
+        slot = draw_mos(block, model, w, l, ng, nets, cursor + 1.0, y)
         cursor = slot.right + GAP
         tallest = max(tallest, slot.top)
     hole_left, hole_bottom = x, y - 2.4
@@ -732,23 +721,23 @@ def draw_isolated(sheet, members, x, y):
                                             "cont_ring": "O"})
     place(cell, ring, hole_left, hole_bottom)
     via_stack(cell, hole_right + 0.54, hole_bottom - 0.54, 1, 3)
-    sheet.pin_above("VDD", hole_right + 0.54, hole_bottom - 0.54)
+    block.pin_above("VDD", hole_right + 0.54, hole_bottom - 0.54)
     return Slot(hole_left - 1.05, hole_right + 1.05, hole_top + 1.05)
 
 
-def draw_devices(sheet, devices, x, y, handlers=None):
+def draw_devices(block, devices, x, y, handlers=None):
     """Devices left to right from x with their bottoms at y; returns the slots."""
     slots = []
     for name, nets, model, values in devices:
         if handlers and name in handlers:
             slot = handlers[name](x)
         elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            slot = draw_mos(sheet, model, microns(values["w"]), microns(values["l"]),
+            slot = draw_mos(block, model, microns(values["w"]), microns(values["l"]),
                             int(values.get("ng", 1)), nets, x + 1.0, y)
         elif model == "rppd":
-            slot = draw_rppd(sheet, microns(values["w"]), microns(values["l"]), nets, x + 0.5, y)
+            slot = draw_rppd(block, microns(values["w"]), microns(values["l"]), nets, x + 0.5, y)
         elif model == "cap_cmim":
-            slot = draw_cap(sheet, nets, x + 1.0, y + 4.0)
+            slot = draw_cap(block, nets, x + 1.0, y + 4.0)
         else:
             raise RuntimeError(f"no drawing for {name} ({model})")
         slots.append(slot)
@@ -756,338 +745,330 @@ def draw_devices(sheet, devices, x, y, handlers=None):
     return slots
 
 
-# BOOTSTRAPPED SWITCH
-
-def draw_bootswitch(layout):
-    """Cell bootswitch; its ports leave the bottom edge on Metal3 at the x returned with it, in port order."""
-    circuits = read_netlist(os.path.join(ROOT, "circuits", "bootswitch.spice"))
-    ports = circuits["bootswitch"][0]
-    devices = {name: (name, nets, model, values) for name, nets, model, values in circuits["bootswitch"][1]}
-    cell = layout.create_cell("bootswitch")
-    sheet = Sheet(cell)
-
-    # isolated wells, one for each NMOS bulk other than VSS
-    wells = {}
-    for name, nets, model, values in devices.values():
-        if model == "sg13_lv_nmos" and nets[3] != "VSS":
-            wells.setdefault(nets[3], []).append(
-                (model, microns(values["w"]), microns(values["l"]), int(values.get("ng", 1)), nets))
-    x = 0.0
-    for members in wells.values():
-        x = draw_isolated(sheet, members, x, 0.0).right + 3.0
-
-    isolated = {name for name, nets, model, _ in devices.values() if model == "sg13_lv_nmos" and nets[3] != "VSS"}
-    rest = [device for name, device in devices.items() if name not in isolated]
-    slots = draw_devices(sheet, rest, x, 0.0)
-
-    right = slots[-1].right + 1.0
-    pins = {}
-    for index, net in enumerate(ports):
-        pins[net] = right + 0.5 + index * TRACK
-        sheet.export(net, pins[net], None)
-    y_bottom = sheet.draw(-4.5, ["VDD", "VSS"] + [net for net in ports if net not in ("VDD", "VSS")]) - 1.0
-    for net, x in pins.items():
-        label(cell, 3, net, x, y_bottom + 0.3)
-    return cell, pins, y_bottom
-
-
 # CAPACITOR ARRAY
 
-# capacitor groups: name, P-side plates, N-side plates (top plate first)
-CAP_GROUPS = [
-    ("Cs", ("BP", "SP"), ("BN", "SN")),
-    ("Coff", ("SP", "XP"), ("SN", "XN")),
-    ("Cls", ("KP", "LP"), ("KN", "LN")),
-    ("Cf", ("FP", "OUTP"), ("FN", "OUTN")),
-]
-# Each side's plates from the most sensitive (the OTA input X, then the summing nodes) to the
-# driven ones (bottom plates, outputs), so that the two sides' driven nets meet at the shield
-SIDE_P = ["XP", "SP", "FP", "KP", "LP", "BP", "OUTP"]
-SIDE_N = [net[:-1] + "N" for net in SIDE_P]
-SHIELD = "VSS"  # between the two sides' tracks, so that no P-side net runs beside an N-side one
-ARRAY_ROWS = 7
-ARRAY_COLUMNS = 12
 UNIT = 11.5
 UNIT_PITCH = 14.0
-
-def assign_units(counts):
-    """Net pair of every active unit, with each side of each group centred on the array.
-
-    A quad of units mirrored in both axes gives each side one diagonal, so both centroids sit at
-    the centre. Odd counts take units in pairs from the middle row, signed so that their offsets
-    cancel as far as the counts allow."""
-    middle = (ARRAY_ROWS - 1) // 2
-    centre = (ARRAY_COLUMNS - 1) / 2
-    quads = sorted(((row, column) for row in range(middle) for column in range(ARRAY_COLUMNS // 2)),
-                   key=lambda item: ((item[0] - middle) ** 2 + (item[1] - centre) ** 2, item))
-    pairs = list(range(ARRAY_COLUMNS // 2 - 1, -1, -1))
-    plan = {}
-    for _, side_p, side_n in CAP_GROUPS:
-        count = counts[side_p]
-        if counts[side_n] != count:
-            raise RuntimeError(f"{side_p} and {side_n} differ in unit count")
-        plan[side_p] = [count % 2, count // 2]  # middle-row pairs, quads
-    largest = max(plan, key=lambda side: counts[side])
-    while sum(item[1] for item in plan.values()) > len(quads) and plan[largest][1] > 0:
-        plan[largest][0] += 2
-        plan[largest][1] -= 1
-    if sum(item[1] for item in plan.values()) > len(quads) or sum(item[0] for item in plan.values()) > len(pairs):
-        raise RuntimeError("capacitor groups do not fit the array")
-
-    units = {}
-    quad_index = pair_index = 0
-    for _, side_p, side_n in CAP_GROUPS:
-        pair_count, quad_count = plan[side_p]
-        for index in range(quad_count):
-            row, column = quads[quad_index]
-            quad_index += 1
-            mirror_row, mirror_column = ARRAY_ROWS - 1 - row, ARRAY_COLUMNS - 1 - column
-            first, second = (side_p, side_n) if index % 2 == 0 else (side_n, side_p)
-            units[(row, column)] = units[(mirror_row, mirror_column)] = first
-            units[(row, mirror_column)] = units[(mirror_row, column)] = second
-        chosen = pairs[pair_index:pair_index + pair_count]
-        pair_index += pair_count
-        offsets = [centre - column for column in chosen]
-        signs = best_signs(offsets)
-        for column, sign in zip(chosen, signs):
-            left, right = (side_p, side_n) if sign > 0 else (side_n, side_p)
-            units[(middle, column)] = left
-            units[(middle, ARRAY_COLUMNS - 1 - column)] = right
-    return units
+EXIT_PITCH = 16.0  # from the lower dummy row to row 0, room for the plates' exits
+AXIS_GAP = 8.25  # from the axis to column 0; the axis column of dummies sits between the halves
+COLUMNS = ["Coff", "Cls", "Cf", "Cf", "Cs", "Cf", "Cf"]  # from the axis outward
+ROWS = 6
+PLATES = {"Coff": ("XP", "SP"), "Cls": ("KP", "LP"), "Cf": ("FP", "OUTP"), "Cs": ("SP", "BP")}  # top, bottom
+EXITS = [(0, "top"), (0, "bottom"), (1, "top"), (1, "bottom"), (3, "top"), (3, "bottom"), (4, "top"), (4, "bottom")]
 
 
-def best_signs(offsets):
-    """Signs for the offsets with the smallest sum."""
-    best = None
-    for mask in range(2 ** len(offsets)):
-        signs = [1 if mask >> index & 1 else -1 for index in range(len(offsets))]
-        total = abs(sum(sign * offset for sign, offset in zip(signs, offsets)))
-        if best is None or total < best[0] - 1e-9:
-            best = (total, signs)
-    return best[1]
+def unit_group(column, row):
+    # Cs takes rows 0 to 4 of the middle column, so one Cf unit above it joins the Cf columns
+    return "Cf" if COLUMNS[column] == "Cs" and row == ROWS - 1 else COLUMNS[column]
 
 
-def draw_array(sheet, counts, x0, y0):
-    """Common-centroid array with a ring of dummies; returns its right edge and top."""
-    cell = sheet.cell
-    units = assign_units(counts)
-    layout = cell.layout()
-    unit_cell = pcell(layout, "cmim", {"w": size(UNIT), "l": size(UNIT)})
+def draw_half_array(cell, counts, y0):
+    """One half's units, columns outward from the axis and rows up from y0 (row 0's bottom).
+    Same-net neighbours are bridged on TopMetal1 and Metal5; returns the exits on Metal4 and the top."""
+    unit = pcell(cell.layout(), "cmim", {"w": size(UNIT), "l": size(UNIT)})
+    drawn = {}
+    for column in range(len(COLUMNS)):
+        for row in range(ROWS):
+            drawn[unit_group(column, row)] = drawn.get(unit_group(column, row), 0) + 1
+    if drawn != counts:
+        raise RuntimeError(f"array plan {drawn} against schematic {counts}")
 
-    # columns and their channels: P-side tracks, a shield, then the N-side tracks in mirror order
-    channel_nets = []
-    for column in range(ARRAY_COLUMNS):
-        nets = set()
-        for row in range(ARRAY_ROWS):
-            nets.update(units[(row, column)])
-        if not nets <= set(SIDE_P + SIDE_N):
-            raise RuntimeError(f"plates {sorted(nets - set(SIDE_P + SIDE_N))} belong to no side")
-        side_p = [net for net in SIDE_P if net in nets]
-        side_n = [net for net in SIDE_N if net in nets]
-        channel_nets.append(side_p + [SHIELD] + side_n[::-1])
-    column_x = [x0]
-    x = x0 + UNIT_PITCH
-    channel_x = []
-    for column in range(ARRAY_COLUMNS):
-        column_x.append(x)
-        start = x + UNIT + 0.6 + 1.2
-        channel_x.append({net: start + index * TRACK for index, net in enumerate(channel_nets[column])})
-        x = start + (max(len(nets) for nets in channel_nets) - 1) * TRACK + 2.9
-    column_x.append(x)
-    right = x + UNIT + 0.6
-    row_y = [y0 + index * UNIT_PITCH for index in range(ARRAY_ROWS + 2)]
-    top = row_y[-1] + UNIT + 0.6
+    # grid: row -1 and row ROWS and the last column are dummies
+    xs = [AXIS_GAP + UNIT_PITCH * column for column in range(len(COLUMNS) + 1)]
+    ys = [y0 - EXIT_PITCH] + [y0 + UNIT_PITCH * row for row in range(ROWS + 1)]
+    grid = {}
+    for column, x in enumerate(xs):
+        for row, y in zip(range(-1, ROWS + 1), ys):
+            dummy = column == len(COLUMNS) or row in (-1, ROWS)
+            grid[(column, row)] = ("VSS", "VSS") if dummy else PLATES[unit_group(column, row)]
+            place(cell, unit, x, y)
 
-    # units
-    for row_index, y in enumerate(row_y):
-        for column_index, x in enumerate(column_x):
-            place(cell, unit_cell, x, y)
-            row, column = row_index - 1, column_index - 1
-            if not (0 <= row < ARRAY_ROWS and 0 <= column < ARRAY_COLUMNS):
-                continue
-            top_net, bottom_net = units[(row, column)]
-            tracks = channel_x[column]
-            x_top, x_bottom = tracks[top_net], tracks[bottom_net]
-            box(cell, METAL[6], x + 9.5, y + 7.6, x_top + 0.9, y + 9.4)
-            via_stack(cell, x_top, y + 8.5, 4, 6)
-            box(cell, METAL[5], x + 11.5, y + 2.2, x_bottom + 0.31, y + 2.8)
-            via_stack(cell, x_bottom, y + 2.5, 4, 5)
+    # bridges
+    for (column, row), (top, bottom) in grid.items():
+        x, y = xs[column], ys[row + 1]
+        right, upper = grid.get((column + 1, row)), grid.get((column, row + 1))
+        # top-plate bridges sit low in a gap and bottom-plate bridges high, so that no bridge of
+        # one plate runs over a bridge of the other
+        if right and right[0] == top:
+            box(cell, METAL[6], x + UNIT - 1.0, y + 1.0, x + UNIT_PITCH + 1.0, y + 3.0)
+        if right and right[1] == bottom:
+            box(cell, METAL[5], x + UNIT, y + 8.5, x + UNIT_PITCH, y + 10.5)
+        if upper and upper[0] == top:
+            box(cell, METAL[6], x + 1.0, y + UNIT - 1.0, x + 3.0, ys[row + 2] + 1.0)
+        if upper and upper[1] == bottom:
+            box(cell, METAL[5], x + 8.5, y + UNIT, x + 10.5, ys[row + 2])
+        if top == "VSS" and right and right[0] == "VSS":
+            box(cell, METAL[5], x + UNIT, y + 1.0, x + UNIT_PITCH, y + 3.0)
+            via_stack(cell, x + UNIT + 1.25, y + 2.0, 5, 6)
 
-    # column tracks; the shield runs from the lowest active row to the bus
-    for column in range(ARRAY_COLUMNS):
-        for net, x in channel_x[column].items():
-            if net == SHIELD:
-                sheet.pin_below(net, x, row_y[1])
-                continue
-            rows = [row for row in range(ARRAY_ROWS) if net in units[(row, column)]]
-            low = row_y[min(rows) + 1]
-            offset = 2.5 if units[(min(rows), column)][1] == net else 8.5
-            sheet.pin_below(net, x, low + offset)
+    # bridges to the axis column, drawn by the cell above
+    for y in (ys[0], ys[-1]):
+        box(cell, METAL[6], 4.0, y + 1.0, xs[0] + 1.0, y + 3.0)
+        box(cell, METAL[5], 4.0, y + 8.5, xs[0], y + 10.5)
 
-    # dummy ring tied to VSS through both plates
-    for y in (row_y[0], row_y[-1]):
-        box(cell, METAL[5], x0 - 0.6, y - 0.6, right, y + UNIT + 0.6)
-        box(cell, METAL[6], x0 + 0.08, y + 0.08, right - 0.68, y + UNIT - 0.08)
-        for column in range(ARRAY_COLUMNS):
-            via_stack(cell, column_x[column + 1] + UNIT + 1.2, y + UNIT / 2, 5, 6)
-    for x in (column_x[0], column_x[-1]):
-        box(cell, METAL[5], x - 0.6, y0 - 0.6, x + UNIT + 0.6, top)
-        box(cell, METAL[6], x + 0.08, y0 + 0.08, x + UNIT - 0.08, top - 0.68)
-    tie_x = x0 + (UNIT + UNIT_PITCH) / 2
-    via_stack(cell, tie_x, row_y[-1] + UNIT / 2, 4, 5)
-    sheet.pin_below("VSS", tie_x, row_y[-1] + UNIT / 2)
-    return right, top
+    # exits below row 0, each plate at its own x
+    exits = []
+    for column, plate in EXITS:
+        top, bottom = grid[(column, 0)]
+        if plate == "top":
+            x = xs[column] + 2.0
+            box(cell, METAL[6], x - 1.0, y0 - 2.6, x + 1.0, y0 + 1.0)
+            via_stack(cell, x, y0 - 1.9, 4, 6)
+            exits.append((top, x, y0 - 1.9))
+        else:
+            x = xs[column] + 9.5
+            box(cell, METAL[5], x - 0.5, y0 - 2.3, x + 0.5, y0)
+            via_stack(cell, x, y0 - 1.9, 4, 5)
+            exits.append((bottom, x, y0 - 1.9))
+    corner = xs[-1] + UNIT - 2.0
+    box(cell, METAL[5], corner - 0.5, ys[0] - 2.3, corner + 0.5, ys[0])
+    via_stack(cell, corner, ys[0] - 1.9, 4, 5)
+    exits.append(("VSS", corner, ys[0] - 1.9))
+    return exits, ys[0], ys[-1] + UNIT + 0.6
 
 
 # OTA PORTS
 
+TOP_PINS = ["INP", "INN", "OUTN", "OUTP"]
+
+
 def find_ports(ota_cell):
-    """Label position, metal level and nearest edge of each OTA port, from the cell's own texts."""
+    """Every port label of the OTA: name to a list of (x, y, metal level)."""
     layout = ota_cell.layout()
-    box_ = ota_cell.dbbox()
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.layer not in LEVEL_OF:
+        if info.layer not in LEVEL_OF or info.datatype != LABEL:
             continue
         for shape in ota_cell.shapes(index).each():
-            if not shape.is_text() or shape.text_string not in OTA_PORTS:
-                continue
-            point = shape.dtext.trans.disp
-            distances = {"left": point.x - box_.left, "right": box_.right - point.x,
-                         "bottom": point.y - box_.bottom, "top": box_.top - point.y}
-            found[shape.text_string] = (point.x, point.y, LEVEL_OF[info.layer], min(distances, key=distances.get))
+            if shape.is_text() and shape.text_string in OTA_PORTS:
+                point = shape.dtext.trans.disp
+                found.setdefault(shape.text_string, []).append((point.x, point.y, LEVEL_OF[info.layer]))
     missing = [port for port in OTA_PORTS if port not in found]
     if missing:
         raise RuntimeError(f"ota cell has no label for {' '.join(missing)}")
+    outline = ota_cell.dbbox()
+    for port in TOP_PINS:
+        x, y, _ = found[port][0]
+        if abs(y - outline.top) > 0.01:
+            raise RuntimeError(f"ota port {port} is not on the top edge")
     return found
-
-
-def connect_ota(sheet, ota_cell, x0, y0, nets):
-    """Each port leaves its edge in its own metal, then runs on Metal3 across and Metal4 up."""
-    cell = sheet.cell
-    place(cell, ota_cell, x0, y0)
-    box_ = ota_cell.dbbox().moved(db.DVector(x0, y0))
-    ports = find_ports(ota_cell)
-    left_columns = box_.left - 2.0
-    right_columns = box_.right + 2.0
-    below = box_.bottom - 2.0
-
-    # Side runs on Metal3 are 0.2 um wide because ports can sit 0.6 um apart, and a run passes
-    # the via pad where the port below turns up.
-    for port in sorted(ports, key=lambda name: ports[name][1]):
-        px, py, level, edge = ports[port]
-        px, py = px + x0, py + y0
-        net = nets[port]
-        if edge == "top":
-            wire(cell, level, px, py, px, box_.top + 1.0, 0.3)
-            sheet.pin_below(net, px, box_.top + 1.0, level)
-            continue
-        if edge == "bottom":
-            wire(cell, level, px, py, px, below, 0.3)
-            via_stack(cell, px, below, level, 3)
-            ex, ey = right_columns, below
-            right_columns += TRACK
-            below -= TRACK
-            wire(cell, 3, px, ey, ex, ey, 0.3)
-        elif edge == "left":
-            ex, ey = left_columns, py
-            left_columns -= TRACK
-            wire(cell, level, px, py, box_.left - 1.0, py, 0.3)
-            via_stack(cell, box_.left - 1.0, py, level, 3)
-            wire(cell, 3, box_.left - 1.0, py, ex, py, 0.2)
-        else:
-            ex, ey = right_columns, py
-            right_columns += TRACK
-            wire(cell, level, px, py, box_.right + 1.0, py, 0.3)
-            via_stack(cell, box_.right + 1.0, py, level, 3)
-            wire(cell, 3, box_.right + 1.0, py, ex, py, 0.2)
-        sheet.pin_below(net, ex, ey, 3)
-
-
-def ota_margins(ota_cell):
-    """Room left of and below the OTA for its escape columns and rows."""
-    ports = find_ports(ota_cell)
-    count = {edge: sum(1 for port in ports.values() if port[3] == edge) for edge in ("left", "bottom")}
-    return count["left"] * TRACK + 3.0, count["bottom"] * TRACK + 3.0
 
 
 # INTEGRATOR
 
+# channel C, between the switch rows, bottom up; A and B nets cross the axis in pairs
+# Row 1 reaches only the tracks above row 2's, so that no two pins meet; nets of both rows have a
+# second track, marked ^, joined to the first where the OTA's straps or outputs come up.
+CHANNEL_C = ["CAL", "CALB", "P1D", "P1DB", "P2DB", "IN", "SAMP", "SAMPB", "P2D", "VA", "VC", "DPHB", "DPLB",
+             "DPL", "VREFN", "VREFP", "SHORT", "SHORTB", "BX", "BP", "OX", "RSTB", "VSS", "OUTP", "RST", "VDD",
+             "OUTP^", "VSS^", "RST^", "VDD^", "P2B", "P2", "P1B", "P1", "VOCM", "VCMI", "LP"]
+CHANNEL_U = ["FP", "SP", "KP", "XP"]  # quiet nets, next to the array
+CROSSING = [("BP", "BX"), ("OUTP", "OX"), ("VA", "VC")]  # side N takes the other track of each pair
+SHARED_ONLY = {"CAL", "CALB", "P1D", "P1DB", "P2DB"}
+ROW1 = ["xmrxp", "xmkxp", "xmkcp", "xmshp", "xmflp", "xmrfp", "xmlon", "xmlop", "xmlcpn", "xmlcpp"]
+ROW2 = ["xmron", "xmrop", "xmcln", "xmclp", "xmdph", "xmdpl"]
+SPLIT = {"xmron", "xmrop", "xmcln", "xmclp"}  # shared switches, half a device on each side
+ROW3 = [("xbsp", "bootswitch")]
+GATES = [("xnd1", "integrator1_nand"), ("xnd2", "integrator1_nand"), ("xid2", "integrator1_inv")]
+SHARED = [[("xicb", "integrator1_inv"), ("xns1", "integrator1_nand"), ("xis1", "integrator1_inv")],  # side P
+          [("xirb", "integrator1_inv"), ("xns2", "integrator1_nand"), ("xis2", "integrator1_inv")]]
+HALF_NETS = {"BN": "BX", "OUTN": "OX", "V": "VA", "VB": "VC", "INP": "IN"}  # side P's names in the half
+OTA_JOINED = ["VOCM", "P1", "P1B", "P2", "P2B", "RST", "VDD", "VSS"]
 INTEGRATOR1_PORTS = ["INP", "INN", "VREFP", "VREFN", "OUTP", "OUTN", "P1", "P1B", "P1D", "P1DB",
                      "P2", "P2B", "P2D", "P2DB", "V", "VB", "CAL", "RST", "VCMI", "VOCM", "IREF",
                      "VDD", "VSS"]
 
 
+def place_leaves(cell, rising, leaves, entries, x, y):
+    """Gate and switch cells side by side from x, bottoms at y; returns the right end."""
+    for nets, name in entries:
+        leaf, ports, exits = leaves[name]
+        outline = leaf.dbbox()
+        origin_x, origin_y = x - outline.left, y - outline.bottom
+        place(cell, leaf, origin_x, origin_y)
+        for port, net in zip(ports, nets):
+            rising.append((net, origin_x + exits[port], origin_y + outline.top))
+        x = origin_x + outline.right + GAP
+    return x
+
+
+def halve(values):
+    """Sizes of half a shared switch: half the fingers, or half the width of a single finger."""
+    values = dict(values)
+    ng = int(values.get("ng", 1))
+    values["w"] = f"{microns(values['w']) / 2:.4f}u"
+    if ng > 1:
+        values["ng"] = str(ng // 2)
+    return values
+
+
 def draw_integrator1(layout, ota_cell):
-    """Cell integrator1 of circuits/integrator1.spice around a drawn OTA cell."""
+    """Cell integrator1 of circuits/integrator1.spice: two mirrored halves over the OTA."""
     circuits = read_netlist(os.path.join(ROOT, "circuits", "integrator1.spice"))
-    devices = expand(circuits, "integrator1", leaves={"ota", "bootswitch"})
-    caps = [device for device in devices if device[2] == "cap_cmim"]
-    counts = {}
-    for _, nets, _, _ in caps:
-        counts[tuple(nets)] = counts.get(tuple(nets), 0) + 1
-    if sum(counts.values()) != ARRAY_ROWS * ARRAY_COLUMNS:
-        raise RuntimeError(f"{sum(counts.values())} capacitor units do not fill the array")
-    ota = next(device for device in devices if device[2] == "ota")
-    switches = [device for device in devices if device[2] == "bootswitch"]
-    others = [device for device in devices if device[2] not in ("cap_cmim", "ota", "bootswitch")]
+    devices = {element[0]: element for element in circuits["integrator1"][1]}
+    groups = {plates: group for group, plates in PLATES.items()}
+    counts, units = {}, 0
+    for _, nets, model, _ in devices.values():
+        if model == "cap_cmim":
+            units += 1
+            if tuple(nets) in groups:
+                counts[groups[tuple(nets)]] = counts.get(groups[tuple(nets)], 0) + 1
+    if units != 2 * sum(counts.values()):
+        raise RuntimeError("the two sides differ in capacitor units")
+    leaves = {}
+    for name, path in (("integrator1_inv", "integrator1.spice"), ("integrator1_nand", "integrator1.spice"),
+                       ("bootswitch", "bootswitch.spice")):
+        leaf, exits = draw_leaf(layout, name, path)
+        leaves[name] = (leaf, read_netlist(os.path.join(ROOT, "circuits", path))[name][0], exits)
+    shared_width = max(sum(leaves[name][0].dbbox().width() + GAP for _, name in side) for side in SHARED)
 
-    # the switches on the high-impedance nets sit nearest the risers at the left end of the bus
-    quiet = {net for net in SIDE_P + SIDE_N if net[:-1] in ("X", "S", "F", "K")}
-    others.sort(key=lambda device: 0 if quiet & set(device[1]) else 1 if set(SIDE_P + SIDE_N) & set(device[1]) else 2)
+    ports = find_ports(ota_cell)
+    outline = ota_cell.dbbox()
+    ota_top = outline.top
+    x_inn, x_outp = ports["INN"][0][0], ports["OUTP"][0][0]
+    half = layout.create_cell("integrator1_half")
+    block = Block(half)
 
+    # ROW 3, gates and the bootstrapped switch
+    rising = []
+    entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in ROW3]
+    row3_y = ota_top + 4.0
+    row3_end = place_leaves(half, rising, leaves, entries, x_outp + 3.0, row3_y)
+    row3_top = max(y for _, _, y in rising)
+
+    # ROW 2, switches at B and at the outputs
+    row2 = []
+    for instance in ROW2:
+        _, nets, model, values = devices[instance]
+        row2.append((instance, [HALF_NETS.get(net, net) for net in nets], model,
+                     halve(values) if instance in SPLIT else values))
+    row2_slots = draw_devices(block, row2, 3.0, row3_top + 3.0)
+    row2_pins, block.pins = block.pins, []
+    entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in GATES]
+    row2_end = place_leaves(half, rising, leaves, entries, row2_slots[-1].right + GAP, row3_top + 1.0)
+    row2_top = max([slot.top for slot in row2_slots] + [y for _, _, y in rising])
+
+    # CHANNEL C, ROW 1, CHANNEL U and the array
+    channel_c = Channel(block, row2_top + 0.5, CHANNEL_C)
+    row1_slots = draw_devices(block, [devices[item] for item in ROW1], 3.0, channel_c.top + 2.0)
+    channel_u = Channel(block, max(slot.top for slot in row1_slots) + 0.5, CHANNEL_U)
+    exits, array_bottom, array_top = draw_half_array(half, counts, channel_u.top + 2.6 + EXIT_PITCH)
+
+    def channel_of(net):
+        return channel_u if net in channel_u.tracks else channel_c
+
+    def upper(net):
+        return net + "^" if net + "^" in channel_c.tracks else net
+
+    for net, x, y in row2_pins:
+        channel_c.join(net, x, y)
+    for net, x, y in block.pins:
+        channel_of(net).join(upper(net), x, y)
+    for net, x, y in rising:
+        channel_c.join(net, x, y, 4)
+    for net, x, y in exits:
+        channel_of(net).join(upper(net), x, y, 4)
+
+    # OTA inputs and outputs straight up on Metal4
+    for net, x in (("XP", x_inn), ("OUTP", x_outp)):
+        via_stack(half, x, ota_top - 0.3, 3, 4)
+        channel_of(net).join(net, x, ota_top - 0.3, 4)
+    channel_c.join("OUTP^", x_outp, channel_c.tracks["OUTP"][0], 4)
+
+    # OTA straps continued to the edge, each joined to channel C once
+    ends = [row3_end + shared_width, row2_end, max(slot.right for slot in row1_slots), outline.right,
+            AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT]
+    column = max(ends) + 2.0
+    edge = column + len(OTA_JOINED) + 2.0
+    for port, places in ports.items():
+        if port in TOP_PINS or port in ("RBP", "RBN"):
+            continue
+        for index, (x, y, level) in enumerate(places):
+            width = SUPPLY_WIDTH if port in SUPPLY else 0.4
+            box(half, METAL[level], outline.right - 0.1, y - width / 2, edge, y + width / 2)
+            if port in OTA_JOINED and index == 0:
+                x_join = column + OTA_JOINED.index(port)
+                via_stack(half, x_join, y, level, 3)
+                channel_c.join(port, x_join, y)
+                if upper(port) != port:
+                    channel_c.join(upper(port), x_join, channel_c.tracks[port][0])
+    spans = {net: (0.0, edge) for net in CHANNEL_C if net not in SHARED_ONLY}
+    for net in ("DPHB", "DPLB", "DPL", "LP", "BP", "BX", "OUTP", "OUTP^", "OX"):
+        spans[net] = (2.0,) if net in sum(CROSSING, ()) else ()
+    spans.update({"VA": (2.0, edge), "VC": (2.0, edge), "IN": (edge,)})
+    channel_c.draw(spans)
+    channel_u.draw()
+
+    # TOP CELL
     cell = layout.create_cell("integrator1")
-    sheet = Sheet(cell, spaced=quiet)
-    boot_cell, boot_pins, boot_bottom = draw_bootswitch(layout)
+    place(cell, ota_cell, 0.0, 0.0)
+    place(cell, half, 0.0, 0.0)
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(0, 0))))
 
-    # capacitor array and OTA below the bus
-    array_right, array_top = draw_array(sheet, counts, 0.0, 0.0)
-    left_margin, bottom_margin = ota_margins(ota_cell)
-    ota_box = ota_cell.dbbox()
-    ota_x = array_right + left_margin - ota_box.left
-    ota_y = bottom_margin - ota_box.bottom
-    ota_ports = read_netlist(os.path.join(ROOT, "circuits", "ota.spice"))["ota"][0]
-    if sorted(ota_ports) != sorted(OTA_PORTS):
-        raise RuntimeError("the ota subcircuit's ports differ from the labels looked for")
-    connect_ota(sheet, ota_cell, ota_x, ota_y, dict(zip(ota_ports, ota[1])))
-    lower_top = max(array_top, ota_y + ota_box.top + 1.5)
+    # axis column of dummies
+    unit = pcell(layout, "cmim", {"w": size(UNIT), "l": size(UNIT)})
+    ys = [array_bottom] + [array_bottom + EXIT_PITCH + UNIT_PITCH * row for row in range(ROWS + 1)]
+    for y in ys:
+        place(cell, unit, -UNIT / 2, y)
+    for lower, upper in zip(ys, ys[1:]):
+        box(cell, METAL[6], -4.75, lower + UNIT - 1.0, -2.75, upper + 1.0)
+        box(cell, METAL[5], 2.75, lower + UNIT, 4.75, upper)
 
-    # switches and gates above the bus
-    upper = set(INTEGRATOR1_PORTS) | {net for device in switches + others for net in device[1]}
-    lower = {net for device in caps + [ota] for net in device[1]}
-    bus_height = sum(sheet.track(net)[1] for nets in (upper, lower) for net in nets) + 2 * TRACK
-    bus_top = lower_top + 3.0 + bus_height
-    row_y = bus_top + 3.0
+    # crossings at the axis: side P's own net goes over on Metal4, side N's under on Metal2
+    for own, borrowed in CROSSING:
+        y_own, y_borrowed = channel_c.tracks[own][0], channel_c.tracks[borrowed][0]
+        for sign in (1, -1):
+            wire(cell, 2, sign * 1.0, y_own, sign * 2.0, y_own)
+            via_stack(cell, sign * 1.0, y_own, 2, 3)
+            wire(cell, 3, sign * 1.0, y_own, sign * 1.0, y_borrowed)
+        via_stack(cell, 1.0, y_borrowed, 3, 4)
+        wire(cell, 4, 1.0, y_borrowed, -2.0, y_borrowed)
+        via_stack(cell, -2.0, y_borrowed, 2, 4)
+        via_stack(cell, -1.0, y_borrowed, 2, 3)
+        wire(cell, 2, -1.0, y_borrowed, 2.0, y_borrowed)
 
-    def switch_handler(name, nets):
-        def handler(x):
-            outline = boot_cell.dbbox()
-            origin_x = x - outline.left
-            origin_y = row_y - boot_bottom - 0.5
-            place(cell, boot_cell, origin_x, origin_y)
-            for port, net in zip(boot_pins, nets):  # pins keep the subcircuit's port order
-                sheet.pin_above(net, origin_x + boot_pins[port], origin_y + boot_bottom)
-            return Slot(x, origin_x + outline.right, origin_y + outline.top)
-        return handler
+    # shared gates beside each side's row 3
+    top = Block(cell)
+    shared_channel = Channel(top, channel_c.bottom, CHANNEL_C)
+    rising = []
+    for sign, side in zip((1, -1), SHARED):
+        start = row3_end if sign > 0 else -row3_end - sum(leaves[name][0].dbbox().width() + GAP for _, name in side)
+        place_leaves(cell, rising, leaves, [(devices[instance][1], name) for instance, name in side], start, row3_y)
+    for net, x, y in rising:
+        shared_channel.join(net, x, y, 4)
 
-    handlers = {name: switch_handler(name, nets) for name, nets, _, _ in switches}
-    draw_devices(sheet, switches[:1] + others + switches[1:], 0.0, row_y, handlers)
-    # bus order: the P side, VSS, the shared nets, VDD, then the N side in mirror order, so that
-    # no track of one side runs beside a track of the other
-    side_p = ["INP"] + SIDE_P
-    side_n = ["INN"] + SIDE_N
-    every = dict.fromkeys(INTEGRATOR1_PORTS + [net for device in devices for net in device[1]])
-    shared = [net for net in every if net not in side_p + side_n + ["VDD", "VSS"]]
-    order = side_p + ["VSS"] + shared + ["VDD"] + side_n[::-1]
-    bottom = sheet.draw(bus_top, order, left=-2.0, labelled=INTEGRATOR1_PORTS, mirror=True)
-    if bottom < lower_top + 1.0:
-        raise RuntimeError("the bus runs into the array")
+    # bias resistors left of side N, each pin dropped to its own strap
+    for index, instance in enumerate(("xrbp", "xrbn")):
+        _, nets, _, values = devices[instance]
+        length = microns(values["l"])
+        y_middle = ports[nets[0] if instance == "xrbn" else nets[1]][0][1]
+        draw_rppd(top, microns(values["w"]), length, nets[:2], -edge - 4.0 - 5.0 * index, y_middle - length / 2)
+    for net, x, y in top.pins:
+        _, y_strap, level = ports[net][0]
+        end = outline.left + 0.1 if net in ("RBP", "RBN") else -edge
+        box(cell, METAL[level], x - 0.3, y_strap - 0.2, end, y_strap + 0.2)
+        via_stack(cell, x, y_strap, level, 3)
+        top.vertical(net, 3, x, y, y_strap)
+    shared_channel.draw()
 
-    # port labels at the left end of their tracks
+    # PORTS
     for port in INTEGRATOR1_PORTS:
-        y_track, _ = sheet.tracks[port]
-        label(cell, 2, port, sheet.left, y_track)
+        if port in ports and port not in TOP_PINS:
+            _, y, level = ports[port][0]
+            label(cell, level, port, -edge + 0.2, y)
+    for port, net in (("VCMI", "VCMI"), ("VREFP", "VREFP"), ("VREFN", "VREFN"), ("P2D", "P2D"),
+                      ("V", "VC"), ("VB", "VA"), ("INN", "IN")):
+        label(cell, 2, port, -edge + 0.2, channel_c.tracks[net][0])
+    label(cell, 2, "INP", edge - 0.2, channel_c.tracks["IN"][0])
+    for port in ("CAL", "P1D"):
+        label(cell, 2, port, min(shared_channel.reach[port]), channel_c.tracks[port][0])
+    for port in ("P1DB", "P2DB"):
+        y = channel_c.tracks[port][0]
+        box(cell, METAL[2], -edge, y - 0.2, -edge + 2.0, y + 0.2)
+        label(cell, 2, port, -edge + 0.2, y)
+    label(cell, 4, "OUTP", x_outp, ota_top + 1.0)
+    label(cell, 4, "OUTN", -x_outp, ota_top + 1.0)
     return cell
 
 
