@@ -368,3 +368,10 @@ Mirrored first integrator, first cut
    tracks. Both figures were read on the cell extracted with a temporary wrapper that brought the old
    OTA's ports to the agreed edges, so X (85 to 92 fF, unmatched by 6.7 fF) still holds the wrapper's
    own input routing.
+
+   On that extraction, settle reads 18.9 ns at tt, 21.3 ns at ss_hot and 15.7 ns at ff_hot, but
+   23.0 ns at ss_cold (the common-mode tail of the OTA, 23.5 ns on the schematic). ``int1_step``
+   gives an X error of 0.81 mV at ss_hot against 0.1 mV (1.48 mV on the earlier cell), and
+   ``offset`` with no mismatch reads -0.65 mV at tt against 0.2 mV (3.93 mV before). The X error and
+   the offset were not traced further, because the wrapper leaves X about 7 fF heavier and 14 fF
+   closer to OUTP on side P than on side N.
