@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from renda.netlist import flat_cells, inline, parse
 from renda.sinc3 import sinc3
 from renda.sndr import sndr_db
 
@@ -55,43 +56,11 @@ class BenchError(Exception):
 
 # DECKS
 
-def subcircuits(text):
-    """Names of the subcircuits that a netlist defines, in lower case."""
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-
-def flat_cells(netlist):
-    """Cells of the netlist that instantiate no other subcircuit of the netlist, as extracted ones do."""
-    defined, flat = subcircuits(netlist), set()
-    for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", netlist):
-        used = {line.split()[-1].lower() for line in body.split("\n") if re.match(r"(?i)x\S*\s", line)}
-        if not used & defined:
-            flat.add(name.lower())
-    return flat
-
-
-def _expand(path, defined):
-    """A file's lines with its project includes read in and the netlist's own subcircuits left out."""
-    lines, skipping = [], False
-    for line in path.read_text().replace("\n+", " ").split("\n"):
-        include = re.match(r"""(?i)\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
-        start = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
-        if include:
-            lines += _expand((path.parent / include[1]).resolve(), defined)
-        elif start and start[1].lower() in defined:
-            skipping = True
-        elif skipping:
-            skipping = not re.match(r"(?i)\s*\.ends", line)
-        elif line.strip().lower() != ".end":
-            lines.append(line)
-    return lines
-
-
 def prepare(deck, header, netlist):
     """The deck with this corner's header and cells, its node paths made flat inside extracted cells."""
-    text = Path(netlist).read_text()
-    body = "\n".join(_expand(Path(deck), subcircuits(text))[1:])
-    for cell in flat_cells(text):
+    circuits = parse(Path(netlist).read_text())
+    body = "\n".join(inline(deck, {name.lower() for name in circuits})[1:])
+    for cell in flat_cells(circuits):
         for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}(?!\S)", body):
             body = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
                           lambda match: match[1] + match[2].replace(".", "_"), body)

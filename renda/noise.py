@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from renda.netlist import flat_cells, flatten, parse, port_mismatches
+
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = [ROOT / "circuits" / name for name in ("integrator1.spice", "ota.spice", "bootswitch.spice")]
 READOUTS = {"p1": "p1_noise.raw", "p2": "p2_noise.raw"}
@@ -22,41 +24,16 @@ class NoiseError(Exception):
 
 # NETLISTS
 
-def subcircuits(text):
-    """Each subcircuit of a netlist as (ports, element lines), by lower-case name."""
-    text = re.sub(r"\n\+", " ", text)
-    found = {}
-    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
-        body = re.sub(r"(?m)\s\$.*$", "", body)
-        lines = [line.split() for line in body.split("\n") if line.strip() and line.strip()[0] not in "*."]
-        found[name.lower()] = ([port.lower() for port in ports.split() if "=" not in port], lines)
-    return found
-
-
-def element(fields):
-    """Name, nodes and model or subcircuit of an X line."""
-    words = [word for word in fields if "=" not in word]
-    return words[0].lower(), [node.lower() for node in words[1:-1]], words[-1].lower()
-
-
-def flatten(cells, cell, prefix="", nets=None):
+def mos_devices(text, cell):
     """Every MOS below a cell as (instance path, model, drain, gate, source), nets named as Magic does."""
-    ports, lines = cells[cell]
-    nets = nets or {port: port for port in ports}
+    circuits = parse(text)
+    for parent, name, model in port_mismatches(circuits):
+        raise NoiseError(f"{name} in {parent} does not match the ports of {model}")
     devices = []
-    for fields in lines:
-        if not fields[0].lower().startswith("x"):
-            continue
-        name, nodes, master = element(fields)
-        nodes = [nets.get(node, prefix + node) for node in nodes]
-        if master in cells:
-            inner = cells[master][0]
-            if len(inner) != len(nodes):
-                raise NoiseError(f"{name} has {len(nodes)} nodes, {master} has {len(inner)} ports")
-            devices += [(f"{name}.{path}", *rest) for path, *rest in
-                        flatten(cells, master, f"{prefix}{name}_", dict(zip(inner, nodes)))]
-        elif master in MOS_MODELS:
-            devices.append((name, master, *nodes[:3]))
+    for path, device in flatten(circuits, cell).items():
+        model = device["model"].lower()
+        if model in MOS_MODELS:
+            devices.append((path, model, *(net.lower().replace(".", "_") for net in device["nets"][:3])))
     return devices
 
 
@@ -82,7 +59,7 @@ def channel_key(model, drain, gate, source):
 def schematic_groups(text):
     """Group of each channel (model, gate, drain and source nets) of the schematic integrator1."""
     groups = {}
-    for path, model, drain, gate, source in flatten(subcircuits(text), "integrator1"):
+    for path, model, drain, gate, source in mos_devices(text, "integrator1"):
         groups.setdefault(channel_key(model, drain, gate, source), set()).add(group_of(path))
     return groups
 
@@ -95,14 +72,11 @@ def extracted_groups(netlist, schematic):
     stops the run.
     """
     groups, known = {}, schematic_groups(schematic)
-    _, lines = subcircuits(netlist)["integrator1"]
-    for fields in lines:
-        if not fields[0].lower().startswith("x"):
+    for name, nets, model, _ in parse(netlist)["integrator1"][1]:
+        model, nodes = model.lower(), [net.lower() for net in nets]
+        if model not in MOS_MODELS:
             continue
-        name, nodes, master = element(fields)
-        if master not in MOS_MODELS:
-            continue
-        found = known.get(channel_key(master, *nodes[:3]), set())
+        found = known.get(channel_key(model, *nodes[:3]), set())
         if len(found) != 1:
             raise NoiseError(f"extracted {name} ({' '.join(nodes[:3])}) matches "
                              f"{'no' if not found else ' and '.join(sorted(found))} schematic group")
@@ -112,11 +86,10 @@ def extracted_groups(netlist, schematic):
 
 def is_flat(netlist):
     """Whether integrator1 in this netlist is extracted, that is, instantiates no subcircuit of its own."""
-    cells = subcircuits(netlist)
-    if "integrator1" not in cells:
+    circuits = parse(netlist)
+    if "integrator1" not in circuits:
         raise NoiseError("the netlist holds no integrator1")
-    return not any(element(fields)[2] in cells for fields in cells["integrator1"][1]
-                   if fields[0].lower().startswith("x"))
+    return "integrator1" in flat_cells(circuits)
 
 
 def classify(path, extracted):

@@ -76,7 +76,7 @@ def test_missing_spectra_fail(tmp_path, monkeypatch):
 # GROUPS ON THE EXTRACTED NETLIST
 
 def test_schematic_groups():
-    devices = noise.flatten(noise.subcircuits(SCHEMATIC), "integrator1")
+    devices = noise.mos_devices(SCHEMATIC, "integrator1")
     groups = [noise.group_of(path) for path, *_ in devices]
     assert {group: groups.count(group) for group in noise.GROUPS} == {
         "boostn": 18, "boostp": 18, "core": 26, "bias": 11, "switch": 86}
@@ -101,3 +101,8 @@ def test_extracted_device_without_match_fails():
 
 def test_schematic_is_not_flat():
     assert not noise.is_flat(SCHEMATIC)
+
+
+def test_instance_with_wrong_node_count_fails():
+    with pytest.raises(noise.NoiseError, match="xota"):
+        noise.schematic_groups(SCHEMATIC.replace("Xota XN XP OUTP", "Xota XN OUTP"))
