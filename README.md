@@ -173,6 +173,23 @@ figures as below.
 | `ota_start` | boost_error_mv | 5.91 mV | 5.87 mV |
 | CPU a run | `settle`, `ota_ac`, `noise` | 112, 115, 83 s | 61, 49, 36 s |
 
+`make extracted` then prints the wiring report of the first integrator (`renda/wiring.py`). It sums
+the extracted capacitors on X, S, F and K of each side, and on the S/F node that joins in P2, splits
+each sum into capacitance to VSS and coupling, and judges it against the wiring budgets of the
+architecture's floor plan. It also lists every net of either cell that reaches no device, only
+capacitors. A missed budget is printed and listed in `signoff/pending` but does not stop the build,
+while a missing file, net or unreadable line does. On the current layout it reads:
+
+| Node | Side P | Side N | P - N |
+|---|---|---|---|
+| X | 204.5 fF | 239.9 fF | -35.4 fF |
+| S | 186.1 fF | 229.4 fF | -43.3 fF |
+| F | 297.1 fF | 333.3 fF | -36.2 fF |
+| K | 168.4 fF | 199.4 fF | -31.0 fF |
+| S/F | 405.2 fF | 475.5 fF | -70.3 fF |
+
+Two nets of `integrator1` reach no device (3.70 and 3.76 fF of wiring), and `ota` has none.
+
 The `ota_ac` differential loops use the whole `ota` cell, so they are extracted; its common-mode,
 booster and swing copies are built from the OTA's subcircuits and stay on the schematic. The
 `noise` bench prints each device group's share of its two readouts in place of the OTA's noise
