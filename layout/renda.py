@@ -542,9 +542,9 @@ class Channel:
         y = y_bottom
         for net in nets:
             width = SUPPLY_WIDTH if net in SUPPLY else 0.4
-            y += width / 2 + 0.5
+            y += width / 2 + 0.25
             self.tracks[net] = (snap(y), width)
-            y += width / 2 + 0.5
+            y += width / 2 + 0.25
         self.bottom, self.top = y_bottom, y
         self.reach = {}
 
@@ -571,13 +571,14 @@ class Channel:
 LEAF_TRACKS = {  # bottom up
     "integrator1_inv": ["VSS", "A", "Y", "VDD"],
     "integrator1_nand": ["VSS", "MID", "A", "B", "Y", "VDD"],
-    "bootswitch": ["VSS", "IN", "BOT", "OUT", "GATE", "MID", "HOLD", "CK", "CKB", "PGATE", "TOP", "VDD"],
+    "bootswitch": ["OUT", "IN", "VDD", "GATE", "BOT", "TOP", "MID", "PGATE", "HOLD", "CK", "CKB", "VSS"],
 }
 LEAF_ORDER = {
     "integrator1_inv": ["xmn", "xmp"],
     "integrator1_nand": ["xmnb", "xmna", "xmpa", "xmpb"],
-    "bootswitch": ["xmchg", "xmpass", "xcb", "xmpu", "xmpd", "xmbot", "xmholdn", "xmholdp", "xmoff"],
+    "bootswitch": ["xcb"],
 }
+LEAF_UPPER = {"bootswitch": ["xmchg", "xmpass", "xmpu", "xmpd", "xmbot", "xmholdn", "xmholdp", "xmoff"]}  # above the channel
 ISOLATED = {"bootswitch": [["xmsw", "xmin"], ["xmcas"]]}  # NMOS on their own p-wells, drawn first
 
 
@@ -596,19 +597,44 @@ def draw_leaf(layout, name, path):
         tops.append(slot.top)
         x = slot.right + 2.0  # nBuLay spacing
     slots = draw_devices(block, [devices[item] for item in LEAF_ORDER[name]], x, 0.0)
-    drawn = sum(ISOLATED.get(name, []), []) + LEAF_ORDER[name]
+    drawn = sum(ISOLATED.get(name, []), []) + LEAF_ORDER[name] + LEAF_UPPER.get(name, [])
     if sorted(drawn) != sorted(devices):
         raise RuntimeError(f"{name}: drawn {sorted(drawn)}, schematic {sorted(devices)}")
 
     channel = Channel(block, max(tops + [slot.top for slot in slots]) + 0.5, LEAF_TRACKS[name])
     for net, px, py in block.pins:
         channel.join(net, px, py)
-    exits = {}
+    block.pins = []
+    upper = [devices[item] for item in LEAF_UPPER.get(name, [])]
+    if upper:
+        shift = upper_shift(block, channel, upper)
+        slots += draw_devices(block, upper, shift, channel.top + 1.5)
+    for net, px, py in block.pins:  # down on Metal4, over the lower row's risers
+        via_stack(cell, px, py, 3, 4)
+        channel.join(net, px, py, 4)
+    exits, right = {}, max(slot.right for slot in slots)
+    top = max([channel.top] + [slot.top for slot in slots])
     for index, port in enumerate(ports):
-        exits[port] = snap(slots[-1].right + 1.0 + index * TRACK)
-        channel.join(port, exits[port], channel.top, 4)
+        exits[port] = snap(right + 1.0 + index * TRACK)
+        channel.join(port, exits[port], top, 4)
     channel.draw()
     return cell, exits
+
+
+def upper_shift(block, channel, devices):
+    """The first x from 0 at which a row drawn above the channel lands its via pads clear of the
+    risers from below, and its own net's risers far enough that no two vias overlap in part. The row
+    is drawn once in a scratch layout to find its pins."""
+    layout = db.Layout()
+    scratch = Block(layout.create_cell("scratch"))
+    draw_devices(scratch, devices, 0.0, 0.0)
+    for step in range(400):
+        shift = step * 0.1
+        if all(abs(x + shift - x_other) >= (0.6 if other == net else 0.7)
+               or not low < channel.tracks[net][0] + 0.75 or not channel.tracks[net][0] - 0.75 < high
+               for net, x, _ in scratch.pins for other, _, x_other, low, high in block.verticals):
+            return shift
+    raise RuntimeError("no room for the upper row")
 
 
 # DEVICES
@@ -880,17 +906,38 @@ INTEGRATOR1_PORTS = ["INP", "INN", "VREFP", "VREFN", "OUTP", "OUTN", "P1", "P1B"
                      "VDD", "VSS"]
 
 
-def place_leaves(cell, rising, leaves, entries, x, y):
-    """Gate and switch cells side by side from x, bottoms at y; returns the right end."""
+def place_leaves(cell, rising, leaves, entries, x, y, block=None):
+    """Gate and switch cells side by side from x, bottoms at y; returns the right end. With no
+    cell, only the rising ports are listed. With a block, each port's Metal4 exit inside its cell
+    is entered there, so that risers from below are checked against it."""
     for nets, name in entries:
         leaf, ports, exits = leaves[name]
         outline = leaf.dbbox()
         origin_x, origin_y = x - outline.left, y - outline.bottom
-        place(cell, leaf, origin_x, origin_y)
+        if cell:
+            place(cell, leaf, origin_x, origin_y)
         for port, net in zip(ports, nets):
             rising.append((net, origin_x + exits[port], origin_y + outline.top))
+            if block:
+                block.vertical(net, 4, origin_x + exits[port], y, origin_y + outline.top, draw=False)
         x = origin_x + outline.right + GAP
     return x
+
+
+def clear_start(block, leaves, entries, x, sign, low, high):
+    """Where a group of cells beside x, on the side of the given sign, sends its Metal4 risers from
+    low to high clear of the block's Metal3 and Metal4, mirrored for side N. Risers of the same net
+    are kept apart too, because their vias would overlap in part."""
+    width = place_leaves(None, [], leaves, entries, 0.0, 0.0)
+    for step in range(2000):
+        start = x + step * 0.1 if sign > 0 else -x - step * 0.1 - width
+        spots = []
+        place_leaves(None, spots, leaves, entries, start, 0.0)
+        if all(level < 3 or abs(x_spot - sign * x_other) >= 0.7
+               or not (low < other_high + 0.5 and other_low < high + 0.5)
+               for net, x_spot, _ in spots for other, level, x_other, other_low, other_high in block.verticals):
+            return start
+    raise RuntimeError("no clear place for the shared gates")
 
 
 def halve(values):
@@ -921,7 +968,6 @@ def draw_integrator1(layout, ota_cell):
                        ("bootswitch", "bootswitch.spice")):
         leaf, exits = draw_leaf(layout, name, path)
         leaves[name] = (leaf, read_netlist(os.path.join(ROOT, "circuits", path))[name][0], exits)
-    shared_width = max(sum(leaves[name][0].dbbox().width() + GAP for _, name in side) for side in SHARED)
 
     ports = find_ports(ota_cell)
     outline = ota_cell.dbbox()
@@ -946,7 +992,10 @@ def draw_integrator1(layout, ota_cell):
     row2_slots = draw_devices(block, row2, 3.0, row3_top + 3.0)
     row2_pins, block.pins = block.pins, []
     entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in GATES]
-    row2_end = place_leaves(half, rising, leaves, entries, row2_slots[-1].right + GAP, row3_top + 1.0)
+    for net, x, y in rising:
+        block.vertical(net, 4, x, y, y + 20.0, draw=False)
+    start = clear_start(block, leaves, entries, row2_slots[-1].right + GAP, 1, row3_top + 1.0, row3_top + 20.0)
+    row2_end = place_leaves(half, rising, leaves, entries, start, row3_top + 1.0, block)
     row2_top = max([slot.top for slot in row2_slots] + [y for _, _, y in rising])
 
     # CHANNEL C, ROW 1, CHANNEL U and the array
@@ -977,7 +1026,13 @@ def draw_integrator1(layout, ota_cell):
     channel_c.join("OUTP^", x_outp, channel_c.tracks["OUTP"][0], 4)
 
     # OTA straps continued to the edge, each joined to channel C once
-    ends = [row3_end + shared_width, row2_end, max(slot.right for slot in row1_slots), outline.right,
+    # shared gates beside row 3, their risers clear of the half's on either side
+    shared = []
+    for sign, side in zip((1, -1), SHARED):
+        entries = [(devices[instance][1], name) for instance, name in side]
+        start = clear_start(block, leaves, entries, row3_end, sign, row3_top, channel_c.top)
+        shared.append((entries, start, abs(place_leaves(None, [], leaves, entries, start, 0.0) - GAP if sign > 0 else start)))
+    ends = [max(end for _, _, end in shared), row2_end, max(slot.right for slot in row1_slots), outline.right,
             AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT]
     column = max(ends) + 2.0
     edge = column + len(OTA_JOINED) + 2.0
@@ -1032,9 +1087,8 @@ def draw_integrator1(layout, ota_cell):
     top = Block(cell)
     shared_channel = Channel(top, channel_c.bottom, CHANNEL_C)
     rising = []
-    for sign, side in zip((1, -1), SHARED):
-        start = row3_end if sign > 0 else -row3_end - sum(leaves[name][0].dbbox().width() + GAP for _, name in side)
-        place_leaves(cell, rising, leaves, [(devices[instance][1], name) for instance, name in side], start, row3_y)
+    for entries, start, _ in shared:
+        place_leaves(cell, rising, leaves, entries, start, row3_y)
     for net, x, y in rising:
         shared_channel.join(net, x, y, 4)
 
