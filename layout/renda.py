@@ -523,10 +523,16 @@ class Block:
     def pin_above(self, net, x, y):
         self.pins.append((net, x, y))
 
+    def clear(self, net, level, x, low, high):
+        """Whether a vertical fits, apart from other nets and from its own net's vias."""
+        return all(other_level != level or abs(x - x_other) >= (0.599 if other == net else 0.699)
+                   or not (low < other_high + 0.5 and other_low < high + 0.5)
+                   for other, other_level, x_other, other_low, other_high in self.verticals)
+
     def vertical(self, net, level, x, y1, y2, draw=True):
         low, high = min(y1, y2), max(y1, y2)
         for other, other_level, x_other, other_low, other_high in self.verticals:
-            if other != net and other_level == level and abs(x - x_other) < 0.7 and low < other_high + 0.5 and other_low < high + 0.5:
+            if other != net and other_level == level and abs(x - x_other) < 0.699 and low < other_high + 0.5 and other_low < high + 0.5:
                 raise RuntimeError(f"{net} and {other} meet on Metal{level} at x {x:.2f}")
         self.verticals.append((net, level, x, low, high))
         if draw:
@@ -612,10 +618,12 @@ def draw_leaf(layout, name, path):
     for net, px, py in block.pins:  # down on Metal4, over the lower row's risers
         via_stack(cell, px, py, 3, 4)
         channel.join(net, px, py, 4)
-    exits, right = {}, max(slot.right for slot in slots)
-    top = max([channel.top] + [slot.top for slot in slots])
-    for index, port in enumerate(ports):
-        exits[port] = snap(right + 1.0 + index * TRACK)
+    exits, top = {}, max([channel.top] + [slot.top for slot in slots])
+    for port in ports:
+        x, track = snap(slots[0].left + 0.3), channel.tracks[port][0]
+        while not (block.clear(port, 4, x, track, top) and block.clear(port, 3, x, track - 0.25, track + 0.25)):
+            x = snap(x + 0.1)
+        exits[port] = x
         channel.join(port, exits[port], top, 4)
     channel.draw()
     return cell, exits
@@ -630,7 +638,7 @@ def upper_shift(block, channel, devices):
     draw_devices(scratch, devices, 0.0, 0.0)
     for step in range(400):
         shift = step * 0.1
-        if all(abs(x + shift - x_other) >= (0.6 if other == net else 0.7)
+        if all(abs(x + shift - x_other) >= (0.599 if other == net else 0.699)
                or not low < channel.tracks[net][0] + 0.75 or not channel.tracks[net][0] - 0.75 < high
                for net, x, _ in scratch.pins for other, _, x_other, low, high in block.verticals):
             return shift
@@ -933,7 +941,7 @@ def clear_start(block, leaves, entries, x, sign, low, high):
         start = x + step * 0.1 if sign > 0 else -x - step * 0.1 - width
         spots = []
         place_leaves(None, spots, leaves, entries, start, 0.0)
-        if all(level < 3 or abs(x_spot - sign * x_other) >= 0.7
+        if all(level < 3 or abs(x_spot - sign * x_other) >= 0.699
                or not (low < other_high + 0.5 and other_low < high + 0.5)
                for net, x_spot, _ in spots for other, level, x_other, other_low, other_high in block.verticals):
             return start
