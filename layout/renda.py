@@ -759,13 +759,11 @@ def draw_isolated(block, members, x, y):
     return Slot(hole_left - 1.05, hole_right + 1.05, hole_top + 1.05)
 
 
-def draw_devices(block, devices, x, y, handlers=None):
+def draw_devices(block, devices, x, y):
     """Devices left to right from x with their bottoms at y; returns the slots."""
     slots = []
     for name, nets, model, values in devices:
-        if handlers and name in handlers:
-            slot = handlers[name](x)
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             slot = draw_mos(block, model, microns(values["w"]), microns(values["l"]),
                             int(values.get("ng", 1)), nets, x + 1.0, y)
         elif model == "rppd":
@@ -914,20 +912,23 @@ INTEGRATOR1_PORTS = ["INP", "INN", "VREFP", "VREFN", "OUTP", "OUTN", "P1", "P1B"
                      "VDD", "VSS"]
 
 
-def place_leaves(cell, rising, leaves, entries, x, y, block=None):
-    """Gate and switch cells side by side from x, bottoms at y; returns the right end. With no
-    cell, only the rising ports are listed. With a block, each port's Metal4 exit inside its cell
-    is entered there, so that risers from below are checked against it."""
+def place_leaves(cell, rising, leaves, entries, x, y, block=None, flip=False):
+    """Gate and switch cells side by side from x, bottoms at y; returns the right end. A flipped
+    cell hangs its ports from its bottom edge. With no cell, only the ports are listed. With a
+    block, each port's Metal4 exit inside its cell is entered there, so that risers from below are
+    checked against it."""
     for nets, name in entries:
         leaf, ports, exits = leaves[name]
         outline = leaf.dbbox()
-        origin_x, origin_y = x - outline.left, y - outline.bottom
+        origin_x = x - outline.left
+        origin_y = y + outline.top if flip else y - outline.bottom
         if cell:
-            place(cell, leaf, origin_x, origin_y)
+            cell.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(
+                db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(snap(origin_x), snap(origin_y)))))
         for port, net in zip(ports, nets):
-            rising.append((net, origin_x + exits[port], origin_y + outline.top))
+            rising.append((net, origin_x + exits[port], y if flip else origin_y + outline.top))
             if block:
-                block.vertical(net, 4, origin_x + exits[port], y, origin_y + outline.top, draw=False)
+                block.vertical(net, 4, origin_x + exits[port], y, y + outline.height(), draw=False)
         x = origin_x + outline.right + GAP
     return x
 
@@ -1034,16 +1035,19 @@ def draw_integrator1(layout, ota_cell):
     channel_c.join("OUTP^", x_outp, channel_c.tracks["OUTP"][0], 4)
 
     # OTA straps continued to the edge, each joined to channel C once
-    # shared gates beside row 3, their risers clear of the half's on either side
+    # shared gates hung beside row 1, outside the quiet tracks, their drops clear of the half's
     shared = []
+    row1_y = channel_c.top + 2.0
+    beside = max([slot.right for slot in row1_slots] + sum(channel_u.reach.values(), [])) + 4.0
     for sign, side in zip((1, -1), SHARED):
         entries = [(devices[instance][1], name) for instance, name in side]
-        start = clear_start(block, leaves, entries, row3_end, sign, row3_top, channel_c.top)
+        height = max(leaves[name][0].dbbox().height() for _, name in side)
+        start = clear_start(block, leaves, entries, beside, sign, channel_c.bottom, row1_y + height)
         shared.append((entries, start, abs(place_leaves(None, [], leaves, entries, start, 0.0) - GAP if sign > 0 else start)))
-    ends = [max(end for _, _, end in shared), row2_end, max(slot.right for slot in row1_slots), outline.right,
-            AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT]
-    column = max(ends) + 2.0
-    edge = column + len(OTA_JOINED) + 2.0
+    # the joins rise beside rows 2 and 3, under the hung gates
+    column = max(row2_end, row3_end, outline.right) + 2.0
+    edge = max([column + len(OTA_JOINED) + 2.0, max(end for _, _, end in shared) + 1.0,
+                AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT + 1.0])
     for port, places in ports.items():
         if port in TOP_PINS or port in ("RBP", "RBN"):
             continue
@@ -1091,12 +1095,12 @@ def draw_integrator1(layout, ota_cell):
         via_stack(cell, -1.0, y_borrowed, 2, 3)
         wire(cell, 2, -1.0, y_borrowed, 2.0, y_borrowed)
 
-    # shared gates beside each side's row 3
+    # shared gates
     top = Block(cell)
     shared_channel = Channel(top, channel_c.bottom, CHANNEL_C)
     rising = []
     for entries, start, _ in shared:
-        place_leaves(cell, rising, leaves, entries, start, row3_y)
+        place_leaves(cell, rising, leaves, entries, start, row1_y, flip=True)
     for net, x, y in rising:
         shared_channel.join(net, x, y, 4)
 
