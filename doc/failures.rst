@@ -375,3 +375,18 @@ Mirrored first integrator, first cut
    ``offset`` with no mismatch reads -0.65 mV at tt against 0.2 mV (3.93 mV before). The X error and
    the offset were not traced further, because the wrapper leaves X about 7 fF heavier and 14 fF
    closer to OUTP on side P than on side N.
+
+Folded first integrator on the old OTA
+   The bootstrapped switch was folded into two rows about its own channel, the gate cells' port
+   exits were brought up over their own devices, the shared gates were hung upside down beside
+   row 1 under the rim of the array, and the channel tracks were closed to 0.5 um gaps. Behind the
+   same temporary wrapper the cell is 328 x 389 um (0.128 mm^2), and the wrapper's OTA of
+   294 x 154 um now sets the width. S, F and K read as before (54.4, 76.1 and 25.4 fF a side, S/F
+   108.6 fF), so the hung gates and the closer tracks add nothing to the quiet nets.
+
+   ``settle`` on that extraction reads 19.2 ns at tt and 23.2 ns at ss_cold, which misses 22 ns with
+   a common-mode error of 10.1 mV. The fold moved settling by about 0.3 ns at both corners, and the
+   miss at ss_cold stays with the old OTA's common-mode tail. The two wiring nets that reach no
+   device at 3.8 and 3.9 fF are the rppd bodies of RBP and RBN (GatPoly under the resistor marker,
+   which Magic keeps as a node of its own), not metal, and the two near 50 fF are the wrapper's
+   spare VSS straps.
