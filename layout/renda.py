@@ -933,17 +933,18 @@ def place_leaves(cell, rising, leaves, entries, x, y, block=None, flip=False):
     return x
 
 
-def clear_start(block, leaves, entries, x, sign, low, high):
+def clear_start(block, leaves, entries, x, sign, low, high, channel=None):
     """Where a group of cells beside x, on the side of the given sign, sends its Metal4 risers from
-    low to high clear of the block's Metal3 and Metal4, mirrored for side N. Risers of the same net
-    are kept apart too, because their vias would overlap in part."""
+    low to high clear of the block's Metal3 and Metal4, mirrored for side N. Drops to a channel
+    start at their own track. Risers of the same net are kept apart too, because their vias would
+    overlap in part."""
     width = place_leaves(None, [], leaves, entries, 0.0, 0.0)
     for step in range(2000):
         start = x + step * 0.1 if sign > 0 else -x - step * 0.1 - width
         spots = []
         place_leaves(None, spots, leaves, entries, start, 0.0)
         if all(level < 3 or abs(x_spot - sign * x_other) >= 0.699
-               or not (low < other_high + 0.5 and other_low < high + 0.5)
+               or not ((channel.tracks[net][0] - 0.75 if channel else low) < other_high + 0.5 and other_low < high + 0.5)
                for net, x_spot, _ in spots for other, level, x_other, other_low, other_high in block.verticals):
             return start
     raise RuntimeError("no clear place for the shared gates")
@@ -985,12 +986,24 @@ def draw_integrator1(layout, ota_cell):
     half = layout.create_cell("integrator1_half")
     block = Block(half)
 
-    # ROW 3, gates and the bootstrapped switch
+    # ROW 3, the bootstrapped switch beside the OTA under its straps where there is room
     rising = []
     entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in ROW3]
-    row3_y = ota_top + 4.0
-    row3_end = place_leaves(half, rising, leaves, entries, x_outp + 3.0, row3_y)
+    straps = [(y, (SUPPLY_WIDTH if port in SUPPLY else 0.4) / 2)
+              for port, places in ports.items() if port not in TOP_PINS for _, y, _ in places]
+    strap_bottom, strap_top = min(y - reach for y, reach in straps), max(y + reach for y, reach in straps)
+    if strap_bottom - 6.0 > max(leaves[name][0].dbbox().height() for _, name in ROW3):
+        row3_end = place_leaves(half, rising, leaves, entries, outline.right + 3.0, 3.0)
+        # the exits hop over the OTA's straps on Metal5, because the straps may be on Metal4
+        for index, (net, x, y) in enumerate(rising):
+            via_stack(half, x, y, 4, 5)
+            wire(half, 5, x, y, x, strap_top + 1.0)
+            via_stack(half, x, strap_top + 1.0, 4, 5)
+            rising[index] = (net, x, strap_top + 1.0)
+    else:
+        row3_end = place_leaves(half, rising, leaves, entries, x_outp + 3.0, ota_top + 4.0)
     row3_top = max(y for _, _, y in rising)
+    row2_y = max(row3_top, ota_top) + 3.0
 
     # ROW 2, switches at B and at the outputs
     row2 = []
@@ -998,13 +1011,13 @@ def draw_integrator1(layout, ota_cell):
         _, nets, model, values = devices[instance]
         row2.append((instance, [HALF_NETS.get(net, net) for net in nets], model,
                      halve(values) if instance in SPLIT else values))
-    row2_slots = draw_devices(block, row2, 3.0, row3_top + 3.0)
+    row2_slots = draw_devices(block, row2, 3.0, row2_y)
     row2_pins, block.pins = block.pins, []
     entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in GATES]
     for net, x, y in rising:
-        block.vertical(net, 4, x, y, y + 20.0, draw=False)
-    start = clear_start(block, leaves, entries, row2_slots[-1].right + GAP, 1, row3_top + 1.0, row3_top + 20.0)
-    row2_end = place_leaves(half, rising, leaves, entries, start, row3_top + 1.0, block)
+        block.vertical(net, 4, x, y, row2_y + 20.0, draw=False)
+    start = clear_start(block, leaves, entries, row2_slots[-1].right + GAP, 1, row2_y - 2.0, row2_y + 20.0)
+    row2_end = place_leaves(half, rising, leaves, entries, start, row2_y - 2.0, block)
     row2_top = max([slot.top for slot in row2_slots] + [y for _, _, y in rising])
 
     # CHANNEL C, ROW 1, CHANNEL U and the array
@@ -1034,32 +1047,37 @@ def draw_integrator1(layout, ota_cell):
         channel_of(net).join(net, x, ota_top - 0.3, 4)
     channel_c.join("OUTP^", x_outp, channel_c.tracks["OUTP"][0], 4)
 
-    # OTA straps continued to the edge, each joined to channel C once
     # shared gates hung beside row 1, outside the quiet tracks, their drops clear of the half's
     shared = []
     row1_y = channel_c.top + 2.0
     beside = max([slot.right for slot in row1_slots] + sum(channel_u.reach.values(), [])) + 4.0
-    for sign, side in zip((1, -1), SHARED):
-        entries = [(devices[instance][1], name) for instance, name in side]
-        height = max(leaves[name][0].dbbox().height() for _, name in side)
-        start = clear_start(block, leaves, entries, beside, sign, channel_c.bottom, row1_y + height)
-        shared.append((entries, start, abs(place_leaves(None, [], leaves, entries, start, 0.0) - GAP if sign > 0 else start)))
-    # the joins rise beside rows 2 and 3, under the hung gates
-    column = max(row2_end, row3_end, outline.right) + 2.0
-    edge = max([column + len(OTA_JOINED) + 2.0, max(end for _, _, end in shared) + 1.0,
-                AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT + 1.0])
+    for order in (SHARED, SHARED[::-1]):  # the narrower of the two assignments to the sides
+        placed = []
+        for sign, side in zip((1, -1), order):
+            entries = [(devices[instance][1], name) for instance, name in side]
+            height = max(leaves[name][0].dbbox().height() for _, name in side)
+            start = clear_start(block, leaves, entries, beside, sign, channel_c.bottom, row1_y + height, channel_c)
+            placed.append((entries, start, abs(place_leaves(None, [], leaves, entries, start, 0.0) - GAP if sign > 0 else start)))
+        if not shared or max(end for _, _, end in placed) < max(end for _, _, end in shared):
+            shared = placed
+
+    # OTA straps, each joined to channel C once, beyond every row
+    column = max([row2_end, row3_end, outline.right] + [end for _, _, end in shared]) + 2.0
+    for port in OTA_JOINED:
+        _, y, level = ports[port][0]
+        x_join = column + OTA_JOINED.index(port)
+        via_stack(half, x_join, y, level, 3)
+        channel_c.join(port, x_join, y)
+        if upper(port) != port:
+            channel_c.join(upper(port), x_join, channel_c.tracks[port][0])
+
+    # straps continued to the edge
+    edge = max(column + len(OTA_JOINED) + 2.0, AXIS_GAP + UNIT_PITCH * len(COLUMNS) + UNIT + 1.0)
     for port, places in ports.items():
-        if port in TOP_PINS or port in ("RBP", "RBN"):
-            continue
-        for index, (x, y, level) in enumerate(places):
+        if port not in TOP_PINS and port not in ("RBP", "RBN"):
             width = SUPPLY_WIDTH if port in SUPPLY else 0.4
-            box(half, METAL[level], outline.right - 0.1, y - width / 2, edge, y + width / 2)
-            if port in OTA_JOINED and index == 0:
-                x_join = column + OTA_JOINED.index(port)
-                via_stack(half, x_join, y, level, 3)
-                channel_c.join(port, x_join, y)
-                if upper(port) != port:
-                    channel_c.join(upper(port), x_join, channel_c.tracks[port][0])
+            for _, y, level in places:
+                box(half, METAL[level], outline.right - 0.1, y - width / 2, edge, y + width / 2)
     spans = {net: (0.0, edge) for net in CHANNEL_C if net not in SHARED_ONLY}
     for net in ("DPHB", "DPLB", "DPL", "LP", "BP", "BX", "OUTP", "OUTP^", "OX"):
         spans[net] = (2.0,) if net in sum(CROSSING, ()) else ()
