@@ -124,389 +124,524 @@ def shapes_of(cell, layer):
     return sorted((box.to_dtype(layout.dbu) for box in (p.bbox() for p in region.merged().each())), key=lambda b: (b.left, b.bottom))
 
 
-# ROW DEVICES
+# OTA DEVICES
 
-class Placed:
-    """One PCell instance in a row, with the points where its terminals leave it."""
+def mos(cell, kind, x, y, finger, length, count, taps, flip=False):
+    """A MOS with its active's lower left corner at (x, y); returns its right edge, gate bar height and strips.
 
-    def __init__(self, name, terminals, slot):
-        self.name = name
-        self.terminals = terminals  # [(net, x, y, level)] where each wire starts
-        self.slot = slot  # (left, right) in x
-        self.well = None  # NWell box of a PMOS instance
-
-
-def row_trans(x0, y0, mirror):
-    return db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x0, y0))
-
-
-def place_mos(top, kind, piece, x0, y0, mirror, nets):
-    """Place a MOS PCell with strapped drains, sources and gates. Local +y points to the channel."""
-    layout = top.layout()
-    device = pcell(layout, kind, {"w": size(piece["w"]), "l": size(piece["l"]), "ng": piece["ng"]})
+    taps gives, strip by strip, the height of the Metal2 strap that strip meets (None for none).
+    The gate bar lies below the active, or above it when flipped, and strips reach straps past the
+    other end. The bar's Metal1 runs 0.6 um left of the active, where a riser can start."""
+    device = pcell(cell.layout(), kind, {"w": size(finger * count), "l": size(length), "ng": count})
     strips = shapes_of(device, METAL[1])
     polys = shapes_of(device, GATPOLY)
-    activ = shapes_of(device, ACTIV)
-    height = max(b.height() for b in activ)
-    right = max(b.right for b in activ)
-    trans = row_trans(x0, y0, mirror)
-    top.insert(db.DCellInstArray(device.cell_index(), trans))
-    put = partial(box_in, top, trans)
+    active = shapes_of(device, ACTIV)[0]
+    if len(taps) != len(strips):
+        raise RuntimeError(f"{kind} with {count} fingers has {len(strips)} strips, {len(taps)} taps given")
+    trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(snap(x), snap(y + finger if flip else y)))
+    cell.insert(db.DCellInstArray(device.cell_index(), trans))
+    put = partial(box_in, cell, trans)
 
-    # STRAPS
-    drain, gate, source = nets[0], nets[1], nets[2]
-    slot_right = max(right, 1.9)
-    columns = [0.35 + PITCH * k for k in range(3)]
-    source_y, drain_y = height + 0.45, height + 1.05
-    for index, strip in enumerate(strips):
+    for strip, tap in zip(strips, taps):
+        if tap is None:
+            continue
+        local = y + finger - tap if flip else tap - y
+        if local < 0.3:
+            raise RuntimeError(f"strap at {tap} lies on the gate side of a device at {x}, {y}")
         centre = (strip.left + strip.right) / 2
-        level_y = source_y if index % 2 == 0 else drain_y
-        put(METAL[1], strip.left, height, strip.right, level_y + 0.15)
-        put(METAL[1], centre - 0.13, level_y - 0.15, centre + 0.13, level_y + 0.15)
-        put(VIA[1], centre - 0.095, level_y - 0.095, centre + 0.095, level_y + 0.095)
-    for level_y in (source_y, drain_y):
-        put(METAL[2], -0.1, level_y - 0.15, slot_right + 0.1, level_y + 0.15)
+        if local > finger - 0.3:
+            put(METAL[1], strip.left, finger - 0.1, strip.right, local + 0.15)
+        put(METAL[1], centre - 0.13, local - 0.15, centre + 0.13, local + 0.15)
+        put(VIA[1], centre - 0.095, local - 0.095, centre + 0.095, local + 0.095)
 
     # GATE BAR
-    first, last = polys[0], polys[-1]
-    bar_left, bar_right = first.left - 0.12, last.right + 0.12
-    if bar_right - bar_left < 0.3:
-        middle = (bar_left + bar_right) / 2
-        bar_left, bar_right = middle - 0.15, middle + 0.15
-    put(GATPOLY, bar_left, -0.60, bar_right, -0.12)
+    put(GATPOLY, polys[0].left - 0.12, -0.60, polys[-1].right + 0.12, -0.12)
     for poly in polys:
         centre = snap((poly.left + poly.right) / 2)
         put(CONT, centre - 0.08, -0.44, centre + 0.08, -0.28)
-    gate_x = columns[0]
-    contacts = [snap((p.left + p.right) / 2) for p in polys]
-    put(METAL[1], min(contacts[0] - 0.13, gate_x - 0.15), -0.48, max(contacts[-1] + 0.13, gate_x + 0.15), -0.24)
-
-    def point(x, y):
-        p = trans * db.DPoint(x, y)
-        return snap(p.x), snap(p.y)
-
-    terminals = [(gate, *point(gate_x, -0.36), 1), (drain, *point(columns[1], drain_y), 2), (source, *point(columns[2], source_y), 2)]
-    placed = Placed(device.name, terminals, (x0, x0 + slot_right))
-    if kind == "pmos":
-        nwell = shapes_of(device, NWELL)[0]
-        placed.well = trans * nwell
-    return placed
+    put(METAL[1], -0.6, -0.48, (polys[-1].left + polys[-1].right) / 2 + 0.13, -0.24)
+    bar = y + finger + 0.36 if flip else y - 0.36
+    return snap(x + active.right), snap(bar), [snap(x + (s.left + s.right) / 2) for s in strips]
 
 
-def place_well_tap(top, x0, y0, mirror, net):
-    """An n+ tap for an NWell that is not at VDD."""
-    trans = row_trans(x0, y0, mirror)
-    put = partial(box_in, top, trans)
-    put(ACTIV, 0.3, 0.3, 0.9, 2.1)
-    for k in range(4):
-        put(CONT, 0.52, 0.5 + 0.4 * k, 0.68, 0.66 + 0.4 * k)
-    put(METAL[1], 0.45, 0.4, 0.75, 2.0)
-    p = trans * db.DPoint(0.6, 1.2)
-    placed = Placed("tap", [(net, snap(p.x), snap(p.y), 1)], (x0, x0 + 1.2))
-    placed.well = trans * db.DBox(-0.4, -0.4, 1.6, 2.8)
-    return placed
+def gate_drop(cell, x, bar, strap):
+    """Metal1 from a gate bar to a Metal2 strap beside the device."""
+    wire(cell, 1, x, bar, x, strap, 0.3)
+    via(cell, 1, x, strap)
 
 
-def is_device(item):
-    return item != "gap" and not (isinstance(item, str) and item.startswith("tap:"))
+def riser(cell, x, y1, y2, top):
+    """Metal3 from a gate bar at y1 to a strap at y2 on Metal2 or Metal4."""
+    via_stack(cell, x, y1, 1, 3)
+    wire(cell, 3, x, y1, x, y2, 0.3)
+    via_stack(cell, x, y2, 3, top)
 
 
-def device_name(item):
-    return item if isinstance(item, str) else item[0]
+def link(cell, x, y1, y2, vias=()):
+    """A Metal3 column between Metal2 straps, with a via at each end and at every height in vias."""
+    wire(cell, 3, x, y1, x, y2, 0.3)
+    for y in (y1, y2) + tuple(vias):
+        via_stack(cell, x, y, 2, 3)
 
 
-def fingers_of(device, count):
-    """A group of fingers of one schematic device, at the schematic's finger width."""
-    return {"w": device["w"] / device["ng"] * count, "l": device["l"], "ng": count}
-
-
-def finger_width(devices, items):
-    """Widest finger in a row."""
-    return max(devices[device_name(item)]["w"] / devices[device_name(item)]["ng"] for item in items if is_device(item))
-
-
-def draw_row(top, devices, items, kind, x_start, y0, mirror):
-    """Place a row of devices, left to right. Items are device names, (name, fingers), 'tap:NET' or 'gap'."""
-    placed, cursor = [], x_start
-    for item in items:
-        if item == "gap":
-            cursor += 2.2
-            continue
-        if isinstance(item, str) and item.startswith("tap:"):
-            one = place_well_tap(top, cursor, y0, mirror, item[4:])
+def well_tie(cell, x1, y1, x2, y2):
+    """An n+ tie drawn by hand, because the kit's ntap1 adds nBuLay, which Magic reads as a deep n-well."""
+    box(cell, ACTIV, x1, y1, x2, y2)
+    along = x2 - x1 > y2 - y1
+    length = (x2 - x1) if along else (y2 - y1)
+    for k in range(int((length - 0.3) / 0.36)):
+        offset = 0.15 + 0.36 * k
+        if along:
+            box(cell, CONT, x1 + offset, (y1 + y2) / 2 - 0.08, x1 + offset + 0.16, (y1 + y2) / 2 + 0.08)
         else:
-            name, fingers = item if isinstance(item, tuple) else (item, None)
-            device = devices[name]
-            piece = fingers_of(device, fingers or device["ng"])
-            one = place_mos(top, kind, piece, cursor, y0, mirror, device["nets"])
-            one.name = name
-        placed.append(one)
-        cursor = one.slot[1] + 1.0
-    return placed, cursor
+            box(cell, CONT, (x1 + x2) / 2 - 0.08, y1 + offset, (x1 + x2) / 2 + 0.08, y1 + offset + 0.16)
+    if along:
+        box(cell, METAL[1], x1 + 0.1, (y1 + y2) / 2 - 0.15, x2 - 0.1, (y1 + y2) / 2 + 0.15)
+    else:
+        box(cell, METAL[1], (x1 + x2) / 2 - 0.15, y1 + 0.1, (x1 + x2) / 2 + 0.15, y2 - 0.1)
 
 
-# OTA CAPACITORS
+class Straps:
+    """Metal2 straps, one per net and height, spanning every via put on them."""
 
-def place_cmim(top, device, x0, y_island, free):
-    """A MIM capacitor above the VDD rail. Its top plate leaves through TopMetal1 to a Metal5 island."""
-    layout = top.layout()
-    side = device["w"]
-    cell = pcell(layout, "cmim", {"w": size(side), "l": size(device["l"])})
-    tab_x = x0 + 1.27
-    bottom_x = x0 + side + 1.35
-    while not (free(tab_x) and free(bottom_x)):
-        x0 += 0.2
-        tab_x, bottom_x = x0 + 1.27, x0 + side + 1.35
-    mim_y = y_island + 0.5 + 0.4 + 0.6
-    place(top, cell, x0, mim_y)
+    def __init__(self, cell):
+        self.cell = cell
+        self.spans = {}
 
-    # TOP PLATE
-    box(top, METAL[6], tab_x - 1.0, y_island - 0.8, tab_x + 1.0, mim_y + 1.5)
-    box(top, METAL[5], tab_x - 0.5, y_island - 0.5, tab_x + 0.5, y_island + 0.5)
-    box(top, VIA[5], tab_x - 0.21, y_island - 0.21, tab_x + 0.21, y_island + 0.21)
+    def touch(self, net, y, x, width=0.3):
+        left, right, _ = self.spans.get((net, y), (x, x, width))
+        self.spans[(net, y)] = (min(left, x), max(right, x), max(width, self.spans.get((net, y), (0, 0, width))[2]))
 
-    # BOTTOM PLATE
-    plate_right = x0 + side + 0.6
-    top_net, bottom_net = device["nets"][0], device["nets"][1]
-    if bottom_net != "VSS":
-        box(top, METAL[5], plate_right - 0.5, mim_y + 1.0, bottom_x + 0.25, mim_y + 2.0)
-        box(top, METAL[5], bottom_x - 0.25, y_island - 0.5, bottom_x + 0.25, mim_y + 2.0)
-    return {"top": (top_net, tab_x, y_island), "bottom": (bottom_net, bottom_x, y_island),
-            "right": plate_right, "upper": mim_y + side + 0.6, "plate_right": x0 + side - 0.5}
+    def draw(self):
+        for (net, y), (left, right, width) in self.spans.items():
+            box(self.cell, METAL[2], left - 0.3, y - width / 2, right + 0.3, y + width / 2)
+
+
+# OTA FLOOR PLAN
+
+OTA_SIGNALS = ["INP", "INN", "OUTP", "OUTN", "VOCM", "P1", "P1B", "P2", "P2B", "RST", "IREF", "RBP", "RBN"]
+OTA_PORTS = OTA_SIGNALS + ["VDD", "VSS"]
+
+# heights of the rows and of the channel between the NMOS and PMOS rows
+SINKS = 93.3  # bottom of the sink row, above the capacitors
+SMALL = SINKS + 12.6  # bottom of the small NMOS row
+CHANNEL = SMALL + 11.3
+LOWER = ["VSS", "CMC", "VBN", "VBNC", "a", "b", "c", "d", "e", "T", "VRP", "OUT"]  # reached by NMOS strips
+UPPER = ["a'", "b'", "c'", "d'", "e'", "VBP", "VBPC", "VRN", "F", "VDD"]  # reached by PMOS strips
+SLOT = {name: round(CHANNEL + 0.7 * k, 3) for k, name in enumerate(LOWER + UPPER)}
+PMOS_TOP = round(SLOT["VDD"] + 10.5, 3)  # top of the small PMOS row, which is drawn upside down
+MAIN = round(PMOS_TOP + 3.85, 3)  # bottom of the top source row
+MAIN_TOP = MAIN + 10.0
+TOP = MAIN_TOP + 2.3
+BIAS_EDGE = 12.3  # the bias block takes |x| below this in the small rows
+
+# port straps on Metal4: name, height, width
+PORT_STRAPS = [
+    ("RBN", SINKS + 2.0, 0.4), ("RBP", SINKS + 4.0, 0.4), ("VSS", SINKS + 9.9, 2.0),
+    ("IREF", SMALL + 2.0, 0.4), ("RST", SMALL + 3.5, 0.4), ("P1", SMALL + 5.0, 0.4), ("P2", SMALL + 6.5, 0.4),
+    ("P1B", PMOS_TOP - 8.0, 0.4), ("P2B", PMOS_TOP - 6.5, 0.4), ("VOCM", PMOS_TOP - 5.0, 0.4),
+    ("VDD", PMOS_TOP + 1.15, 2.0),
+]
+SHIELDS = [SINKS + 1.0, SINKS + 3.0, SINKS + 5.0]  # VSS on Metal4 around RBN and RBP
+PORT_Y = {name: y for name, y, _ in PORT_STRAPS}
+
+
+
+def key(cluster, slot):
+    """Straps of the small rows: the channel's lettered slots are local to a cluster."""
+    return f"{cluster}:{slot}" if slot[0] in "abcde" else slot
+
+
+def draw_cluster(cell, straps, devices, cluster, items, x, flip):
+    """Small devices side by side from x, each with its gate riser 0.45 um left of it.
+
+    items: (device, fingers, strip slots, gate slot); a gate on 'port:NAME' rises to that port's
+    Metal4 strap. Returns the right edge and the strip positions of every slot."""
+    kind = "pmos" if flip else "nmos"
+    pins = {}
+    for name, count, slots, gate in items:
+        device = devices[name]
+        finger, length = device["w"] / device["ng"], device["l"]
+        y = PMOS_TOP - finger if flip else SMALL
+        right, bar, strips = mos(cell, kind, x, y, finger, length, count, [SLOT[slot] for slot in slots], flip)
+        for slot, strip in zip(slots, strips):
+            straps.touch(key(cluster, slot), SLOT[slot], strip)
+            pins.setdefault(slot, []).append(strip)
+        gate_x = snap(x - 0.45)
+        pins[name] = [gate_x]
+        if gate.startswith("port:"):
+            riser(cell, gate_x, bar, PORT_Y[gate[5:]], 4)
+        else:
+            riser(cell, gate_x, bar, SLOT[gate], 2)
+            straps.touch(key(cluster, gate), SLOT[gate], gate_x)
+        x = right + 1.05
+    return x, pins
+
+
+def bridge(cell, straps, cluster, x, low, high, vias=()):
+    """A Metal3 column joining one net's straps in the lower and upper halves of the channel."""
+    link(cell, x, SLOT[low], SLOT[high], [SLOT[slot] for slot in vias])
+    for slot in (low, high) + tuple(vias):
+        straps.touch(key(cluster, slot), SLOT[slot], x)
+
+
+def place_cap(cell, side, x, y):
+    """A cap_cmim of the given side with its MIM's lower left corner at (x, y)."""
+    place(cell, pcell(cell.layout(), "cmim", {"w": size(side), "l": size(side)}), x, y)
+
+
+def top_plate(cell, x, y1, y2):
+    """TopMetal1 from a top plate at y1 to a TopVia1 on a Metal5 island at (x, y2)."""
+    box(cell, METAL[6], x - 0.9, min(y1, y2) - 0.9, x + 0.9, max(y1, y2) + 0.9)
+    via_stack(cell, x, y2, 5, 6)
+
+
+# OTA HALF
+
+def draw_ota_half(layout, devices):
+    """The right half, x >= 0. Devices here are the P side's own; rows shared by both sides are
+    split so that each half holds half of every device, and strap heights carry the nets."""
+    cell = layout.create_cell("ota_half")
+    straps = Straps(cell)
+    n = "xcore.xmain."
+
+    # SINKS
+    # Each half holds half of every sink, so one finger of each is split into two 5.3 um ones,
+    # drawn at the top of the row where the straps run.
+    finger = devices[n + "xmsa1"]["w"] / devices[n + "xmsa1"]["ng"]
+    length = devices[n + "xmsa1"]["l"]
+    fn, fp, vss = SINKS + 7.1, SINKS + 8.5, SINKS + 9.9
+    cmc, vbn = SINKS - 1.0, SINKS - 1.7
+    alternate = lambda count: [vss if k % 2 == 0 else (fn if k % 4 == 1 else fp) for k in range(count + 1)]
+    pieces = [(finger, 12, cmc, alternate(12)), (finger, 4, vbn, alternate(4)), (finger, 12, cmc, alternate(12)),
+              (finger / 2, 2, vbn, [fn, vss, fp]), (finger / 2, 2, cmc, [fn, vss, fp])]
+    x, gaps = 0.6, []
+    for height, count, gate, taps in pieces:
+        x += 0.4 if height < finger and count == 2 and taps[0] == fn and gate == vbn else 0.0
+        right, bar, strips = mos(cell, "nmos", x, SINKS + finger - height, height, length, count, taps)
+        gate_drop(cell, strips[0] + 0.44, bar, gate)
+        for strip, tap in zip(strips, taps):
+            straps.touch(("F" if tap != vss else "S") + str(tap), tap, strip, 0.9 if tap == vss else 0.8)
+        gaps.append(right + 0.3)
+        x = right + 0.6
+    sinks_end = x
+    for y in (fn, fp):
+        straps.touch(f"F{y}", y, 0.3, 0.8)
+    tie = SINKS + 11.0
+
+    # SMALL ROWS
+    s = "xcmfb."
+    x = BIAS_EDGE + 0.35
+    columns = [x - 0.35]
+    end_n, cmfb_n = draw_cluster(cell, straps, devices, "cmfb", [
+        (s + "xmrb2p", 1, ["a", "CMC"], "port:P2"), (s + "xmrb1p", 1, ["a", "VBN"], "port:P1"),
+        (s + "xmra1p", 1, ["b", "c"], "port:P1"), (s + "xmra3p", 1, ["b", "OUT"], "port:P2")], x + 0.75, False)
+    end_p, cmfb_p = draw_cluster(cell, straps, devices, "cmfb", [
+        (s + "xmra2p", 1, ["a'", "b'"], "port:P1B"), (s + "xmra4p", 1, ["a'", "OUT"], "port:P2B")], x + 0.75, True)
+    bridge(cell, straps, "cmfb", cmfb_n["b"][1], "b", "a'")
+    wire(cell, 3, cmfb_n["c"][0], SLOT["c"], cmfb_n["c"][0], PORT_Y["VOCM"], 0.3)
+    for y in (SLOT["c"], SLOT["b'"]):
+        via_stack(cell, cmfb_n["c"][0], y, 2, 3)
+    via_stack(cell, cmfb_n["c"][0], PORT_Y["VOCM"], 3, 4)
+    straps.touch("cmfb:c", SLOT["c"], cmfb_n["c"][0])
+    straps.touch("cmfb:b'", SLOT["b'"], cmfb_n["c"][0])
+    link(cell, cmfb_n["CMC"][0], cmc, SLOT["CMC"])
+    link(cell, cmfb_n["VBN"][0], vbn, SLOT["VBN"])
+    rf_x, ra_x = cmfb_n["a"][0], cmfb_n["b"][0]
+
+    b = "xcore.xbp2."
+    x = max(end_n, end_p) + 0.35
+    columns.append(x - 0.35)
+    end_n, xbp_n = draw_cluster(cell, straps, devices, "xbp", [
+        (b + "xmt", 2, ["VSS", "e", "VSS"], "VBN"), (b + "xm1", 1, ["e", "a"], "T"), (b + "xm2", 1, ["e", "b"], "VRP"),
+        (b + "xml1", 1, ["VSS", "c"], "d"), (b + "xml2", 1, ["VSS", "d"], "d")], x + 0.75, False)
+    end_p, xbp_p = draw_cluster(cell, straps, devices, "xbp", [
+        (b + "xms1", 2, ["VDD", "a'", "VDD"], "VBP"), (b + "xms2", 2, ["VDD", "b'", "VDD"], "VBP"),
+        (b + "xmc1", 1, ["a'", "c'"], "VBPC"), (b + "xmc2", 1, ["b'", "d'"], "VBPC")], x + 0.75, True)
+    for low in "abcd":
+        bridge(cell, straps, "xbp", xbp_n[low][-1], low, low + "'")
+
+    # OUTPUT STACK
+    x = max(end_n, end_p) + 0.35
+    columns.append(x - 0.35)
+    mc, mpc = devices[n + "xmc2"], devices[n + "xmpc2"]
+    f_strap, out_low, out_high, t_strap = SMALL + 2.0, SMALL + 8.0, PMOS_TOP - 9.0, PMOS_TOP - 2.0
+    start = x + 0.75
+    right_n, bar, strips_n = mos(cell, "nmos", start, SMALL, mc["w"] / mc["ng"], mc["l"], mc["ng"],
+                                 [f_strap if k % 2 == 0 else out_low for k in range(mc["ng"] + 1)])
+    riser(cell, start - 0.45, bar, SLOT["c"], 2)
+    straps.touch("xbn:c", SLOT["c"], start - 0.45)
+    right_p, bar, strips_p = mos(cell, "pmos", start, PMOS_TOP - mpc["w"] / mpc["ng"], mpc["w"] / mpc["ng"],
+                                 mpc["l"], mpc["ng"], [t_strap if k % 2 == 0 else out_high for k in range(mpc["ng"] + 1)],
+                                 flip=True)
+    riser(cell, start - 0.45, bar, SLOT["c'"], 2)
+    straps.touch("xbp:c'", SLOT["c'"], start - 0.45)
+    for k, strip in enumerate(strips_n):
+        straps.touch("mc", f_strap if k % 2 == 0 else out_low, strip, 0.4)
+    for k, strip in enumerate(strips_p):
+        straps.touch("mpc", t_strap if k % 2 == 0 else out_high, strip, 0.4)
+    f_x, out_x, t_x = strips_n[2], strips_n[5], strips_p[0]
+    cmc_x = out_x - 2.5
+    for y in (fn, fp):
+        straps.touch(f"F{y}", y, f_x, 0.8)
+    wire(cell, 3, f_x, fn, f_x, SLOT["F"], 0.3)
+    for y in (f_strap, SLOT["F"]):
+        via_stack(cell, f_x, y, 2, 3)
+    straps.touch("F", SLOT["F"], f_x)
+    wire(cell, 3, out_x, out_low, out_x, out_high, 0.3)
+    for y in (out_low, SLOT["OUT"], out_high):
+        via_stack(cell, out_x, y, 2, 3)
+    straps.touch("OUT", SLOT["OUT"], out_x)
+    box(cell, METAL[3], out_x - 0.5, out_high - 0.15, out_x + 0.5, TOP)
+    wire(cell, 3, t_x, SLOT["T"], t_x, MAIN + 7.3, 0.3)
+    box(cell, METAL[3], t_x - 0.15, MAIN + 7.3, t_x + 0.15, MAIN + 8.85)
+    for y in (SLOT["T"], t_strap):
+        via_stack(cell, t_x, y, 2, 3)
+    straps.touch("T", SLOT["T"], t_x)
+
+    # booster of the NMOS cascode, with its input pair in a well of its own at the outer end
+    b = "xcore.xbn2."
+    x = max(right_n, right_p) + 1.4
+    columns.append(x - 0.35)
+    end_n, xbn_n = draw_cluster(cell, straps, devices, "xbn", [
+        (b + "xms1", 1, ["VSS", "a"], "VBN"), (b + "xms2", 1, ["VSS", "b"], "VBN"),
+        (b + "xmc1", 1, ["a", "c"], "VBNC"), (b + "xmc2", 1, ["b", "d"], "VBNC")], x + 0.75, False)
+    end_p, xbn_p = draw_cluster(cell, straps, devices, "xbn", [
+        (b + "xmt", 1, ["VDD", "e'"], "VBP"), (b + "xml1", 1, ["VDD", "c'"], "d'"),
+        (b + "xml2", 1, ["VDD", "d'"], "d'")], x + 0.75, True)
+    well_left = end_p + 1.8
+    end_p, xbn_pair = draw_cluster(cell, straps, devices, "xbn", [
+        (b + "xm1", 1, ["e'", "a'"], "F"), (b + "xm2", 1, ["e'", "b'"], "VRN")], well_left + 1.2, True)
+    tie_x = end_p - 0.3
+    well_tie(cell, tie_x - 0.2, PMOS_TOP - 3.7, tie_x + 0.2, PMOS_TOP - 0.3)
+    wire(cell, 1, tie_x, PMOS_TOP - 3.5, tie_x, SLOT["e'"], 0.3)
+    via(cell, 1, tie_x, SLOT["e'"])
+    straps.touch("xbn:e'", SLOT["e'"], tie_x)
+    well_right = tie_x + 0.55
+    box(cell, NWELL, well_left, PMOS_TOP - 4.31, well_right, PMOS_TOP + 0.31)
+    for low in "abcd":
+        bridge(cell, straps, "xbn", xbn_n[low][-1], low, low + "'")
+    rows_end = max(end_n, well_right) + 0.5
+    columns.append(rows_end)
+
+    # SUBSTRATE TIES
+    # A tie row between the NMOS rows, joined to the sinks' VSS strap and the shields of RBN and
+    # RBP in every gap between sink pieces that no column crosses.
+    place(cell, pcell(layout, "ptap1", {"w": size(snap(rows_end)), "l": "0.6u"}), 0.0, tie)
+    taken = [cmfb_n["CMC"][0], cmfb_n["VBN"][0], f_x, cmc_x, 2.0] + columns
+    for gap in gaps[:-1]:
+        if min(abs(gap - other) for other in taken) < 0.8:
+            continue
+        via_stack(cell, gap, tie + 0.3, 1, 2)
+        wire(cell, 2, gap, tie + 0.3, gap, vss, 0.3)
+        via_stack(cell, gap, vss, 2, 4)
+        wire(cell, 3, gap, SHIELDS[0], gap, vss, 0.3)
+        for y in SHIELDS:
+            via_stack(cell, gap, y, 3, 4)
+    for y in (cmc, vbn):
+        box(cell, METAL[2], 0.0, y - 0.15, max(sinks_end, cmc_x + 0.5), y + 0.15)
+
+    # MAIN ROW
+    # The input pair reads M1 M2 | M2 M1 across the axis, in a well of its own on the tail.
+    m1, mt, mp = devices[n + "xm1"], devices[n + "xmt"], devices[n + "xmp1"]
+    tail, fn_top, fp_top, vdd, tn, tp = MAIN + 2.0, MAIN + 4.0, MAIN + 5.2, MAIN + 5.8, MAIN + 7.3, MAIN + 8.7
+    inn, inp, vbp = MAIN_TOP + 1.0, MAIN_TOP + 1.7, MAIN_TOP + 1.0
+    finger = m1["w"] / m1["ng"]
+    right, bar, strips = mos(cell, "pmos", 0.6, MAIN, finger, m1["l"], 2, [tail, fp_top, tail], flip=True)
+    gate_drop(cell, strips[0] + 0.44, bar, inn)
+    straps.touch("FP", fp_top, 0.3)
+    straps.touch("FP", fp_top, strips[1])
+    straps.touch("TAIL", tail, strips[0], 0.6)
+    straps.touch("TAIL", tail, 0.3, 0.6)
+    right, bar, strips = mos(cell, "pmos", right + 0.6, MAIN, finger, m1["l"], 2, [tail, fn_top, tail], flip=True)
+    gate_drop(cell, strips[-1] - 0.44, bar, inp)
+    straps.touch("FN", fn_top, 0.3)
+    straps.touch("FN", fn_top, strips[1])
+    box(cell, METAL[2], 0.0, inn - 0.15, 3.3, inn + 0.15)
+    box(cell, METAL[2], 0.0, inp - 0.15, 3.8, inp + 0.15)
+    well_tie(cell, right + 0.5, MAIN + 0.5, right + 0.9, MAIN + 9.5)
+    via(cell, 1, right + 0.7, tail)
+    straps.touch("TAIL", tail, right + 0.7, 0.6)
+    tail_well = right + 1.25
+    box(cell, NWELL, 0.0, MAIN - 0.31, tail_well, MAIN_TOP + 0.31)
+
+    x = tail_well + 1.8 + 0.31
+    vdd_well = tail_well + 1.8
+    count = mt["ng"] // 2
+    right, bar, strips = mos(cell, "pmos", x, MAIN, mt["w"] / mt["ng"], mt["l"], count,
+                             [vdd if k % 2 == 0 else tail for k in range(count + 1)], flip=True)
+    gate_drop(cell, strips[0] + 0.34, bar, vbp)
+    for k, strip in enumerate(strips):
+        straps.touch("VDD" if k % 2 == 0 else "TAIL", vdd if k % 2 == 0 else tail, strip, 0.6)
+    finger = mp["w"] / mp["ng"]
+    sources = [(finger, 16, [vdd if k % 2 == 0 else (tn if k % 4 == 1 else tp) for k in range(17)]),
+               (finger, 2, [tn, vdd, tp]), (finger / 2, 2, [tn, vdd, tp])]
+    for height, count, taps in sources:
+        right, bar, strips = mos(cell, "pmos", right + 0.6, MAIN_TOP - height, height, mp["l"], count, taps, flip=True)
+        gate_drop(cell, strips[0] + 0.34, bar, vbp)
+        for strip, tap in zip(strips, taps):
+            straps.touch(("VDD", "TN", "TP")[(vdd, tn, tp).index(tap)], tap, strip, 0.6)
+    main_end = right
+    for net, y in (("TN", tn), ("TP", tp)):
+        straps.touch(net, y, 0.3, 0.6)
+    box(cell, METAL[2], vdd_well, vbp - 0.15, main_end, vbp + 0.15)
+
+    # WELLS AND TIES OF THE PMOS ROWS
+    ntap = PMOS_TOP + 1.15
+    well_tie(cell, 0.3, ntap - 0.25, well_left - 2.1, ntap + 0.25)
+    box(cell, NWELL, 0.0, SLOT["VDD"] + 0.2, well_left - 1.8, ntap + 0.55)
+    box(cell, NWELL, vdd_well, ntap, main_end + 0.31, MAIN_TOP + 0.31)
+
+    # SUPPLY COLUMNS
+    # Each gap between clusters carries VSS down to the substrate ties and VDD up to the n-well ties.
+    for column in columns[:-1]:
+        link(cell, column, tie + 0.3, SLOT["VSS"])
+        via_stack(cell, column, tie + 0.3, 1, 2)
+        straps.touch("VSS", SLOT["VSS"], column)
+        link(cell, column, SLOT["VDD"], ntap)
+        via_stack(cell, column, ntap, 1, 4)
+        straps.touch("VDD", SLOT["VDD"], column)
+    for column in (vdd_well + 1.5, main_end - 1.0):
+        link(cell, column, ntap, vdd)
+        via_stack(cell, column, ntap, 3, 4)
+    vbp_x = columns[1] - 0.6
+    link(cell, vbp_x, SLOT["VBP"], vbp)
+    straps.touch("VBP", SLOT["VBP"], vbp_x)
+
+    # bias lines run on to the bias block at the axis and to the decoupling capacitors at the edge
+    for slot in ("VSS", "CMC", "VBN", "VBNC", "VRP", "VBP", "VBPC", "VRN", "VDD"):
+        straps.touch(slot, SLOT[slot], BIAS_EDGE - 0.5)
+    for slot, x in (("VBN", rows_end + 2.5), ("VRN", rows_end + 1.0), ("VBP", rows_end + 2.5), ("VRP", rows_end + 1.0)):
+        straps.touch(slot, SLOT[slot], x)
+
+    # CMFB CAPACITORS
+    # Cc takes the output on its top plate and CMC below; Cr takes RA on top and RF below.
+    cc, cr = devices["xcmfb.xccp"], devices["xcmfb.xcrp"]
+    cap_y = 78.4
+    cc_x = out_x - 4.0
+    place_cap(cell, cc["w"], cc_x, cap_y)
+    top_plate(cell, out_x, cap_y + cc["w"] - 1.0, cap_y + cc["w"] + 1.5)
+    box(cell, METAL[5], out_x - 0.35, cap_y + cc["w"] + 1.5, out_x + 0.35, out_low)
+    via_stack(cell, out_x, out_low, 2, 5)
+    box(cell, METAL[5], cmc_x - 0.35, cap_y + cc["w"], cmc_x + 0.35, cmc)
+    via_stack(cell, cmc_x, cmc, 2, 5)
+    cr_x = min(rf_x, ra_x) - 2.5
+    place_cap(cell, cr["w"], cr_x, cap_y)
+    top_plate(cell, ra_x, cap_y + cr["w"] - 1.0, cap_y + cr["w"] + 1.5)
+    box(cell, METAL[5], ra_x - 0.35, cap_y + cr["w"] + 1.5, ra_x + 0.35, SLOT["b"])
+    via_stack(cell, ra_x, SLOT["b"], 2, 5)
+    box(cell, METAL[5], rf_x - 0.35, cap_y + cr["w"], rf_x + 0.35, SLOT["a"])
+    via_stack(cell, rf_x, SLOT["a"], 2, 5)
+
+    straps.draw()
+    return cell, {"f": f_x, "t": t_x, "out": out_x, "rows_end": rows_end}
 
 
 # OTA
 
-NMOS_ROW = [
-    ("xcore.xmain.xmsa1", 3), ("xcore.xmain.xmsa2", 3), ("xcore.xmain.xmsb1", 13), ("xcore.xmain.xmsb2", 13),
-    ("xcore.xmain.xmc1", 4), ("xcore.xmain.xmc2", 4), ("xcore.xmain.xmc2", 4), ("xcore.xmain.xmc1", 4),
-    ("xcore.xmain.xmsb2", 12), ("xcore.xmain.xmsb1", 12), ("xcore.xmain.xmsa2", 2), ("xcore.xmain.xmsa1", 2),
-    "xcore.xbn1.xmc1", "xcore.xbn1.xmc2", "xcore.xbn1.xms1", "xcore.xbn1.xms2",
-    "xcore.xbn2.xms2", "xcore.xbn2.xms1", "xcore.xbn2.xmc2", "xcore.xbn2.xmc1",
-    "xcore.xbp1.xml1", "xcore.xbp1.xml2", "xcore.xbp1.xm1", "xcore.xbp1.xm2", "xcore.xbp1.xmt",
-    "xcore.xbp2.xmt", "xcore.xbp2.xm2", "xcore.xbp2.xm1", "xcore.xbp2.xml2", "xcore.xbp2.xml1",
-    "xcmfb.xmra3p", "xcmfb.xmra1p", "xcmfb.xmrb1p", "xcmfb.xmrb2p", "xcmfb.xmpre",
-    "xcmfb.xmrb2n", "xcmfb.xmrb1n", "xcmfb.xmra1n", "xcmfb.xmra3n",
-    "xcore.xbias.xmb7", "xcore.xbias.xmb7c", "xcore.xbias.xmb9", "xcore.xbias.xmr", "xcore.xbias.xmb1", "xcore.xbias.xmb4",
-]
+def draw_bias(cell, straps, devices):
+    """The bias block on the axis, in the small rows, with a clear lane at |x| < 2.5 um for the
+    folding-node columns and the RBP and RBN drops."""
+    s = "xcore.xbias."
+    end_n, left_n = draw_cluster(cell, straps, devices, "left", [
+        (s + "xmr", 1, ["a", "VSS"], "a"), (s + "xmb1", 1, ["VSS", "d"], "a"),
+        ("xcmfb.xmpre", 1, ["CMC", "VBN"], "port:RST")], -BIAS_EDGE + 1.1, False)
+    end_p, left_p = draw_cluster(cell, straps, devices, "left", [
+        (s + "xmb5", 1, ["d'", "c'"], "VBPC"), (s + "xmb3", 1, ["VBP", "e'"], "VBPC"),
+        (s + "xmb2", 1, ["VDD", "e'"], "VBP")], -BIAS_EDGE + 1.1, True)
+    if max(end_n, end_p) > -2.5:
+        raise RuntimeError("the left bias block runs into the lane at the axis")
+    via_stack(cell, -BIAS_EDGE + 0.65, PORT_Y["IREF"], 3, 4)
+    bridge(cell, straps, "left", left_p[s + "xmb2"][0], "d", "VBP")
+    bridge(cell, straps, "left", left_p["c'"][0], "VBPC", "c'")
+    bridge(cell, straps, "left", left_p["e'"][-1], "VRP", "e'")
+    wire(cell, 3, -2.0, PORT_Y["RBP"], -2.0, SLOT["d'"], 0.3)
+    via_stack(cell, -2.0, SLOT["d'"], 2, 3)
+    via_stack(cell, -2.0, PORT_Y["RBP"], 3, 4)
+    straps.touch("left:d'", SLOT["d'"], -2.0)
 
-PMOS_ROW = [
-    ("xcore.xmain.xmp1", 5), ("xcore.xmain.xmp2", 5), ("xcore.xmain.xmp2", 5), ("xcore.xmain.xmp1", 5),
-    ("xcore.xmain.xmt", 19),
-    "gap", "tap:xcore.xmain.tail", ("xcore.xmain.xm1", 2), ("xcore.xmain.xm2", 2), ("xcore.xmain.xm2", 2),
-    ("xcore.xmain.xm1", 2), "gap",
-    ("xcore.xmain.xmt", 19),
-    ("xcore.xmain.xmpc1", 8), ("xcore.xmain.xmpc2", 8), ("xcore.xmain.xmpc2", 8), ("xcore.xmain.xmpc1", 8),
-    ("xcore.xmain.xmp1", 4), ("xcore.xmain.xmp2", 4), ("xcore.xmain.xmp2", 5), ("xcore.xmain.xmp1", 5),
-    "xcore.xbp1.xmc1", "xcore.xbp1.xmc2", "xcore.xbp1.xms1", "xcore.xbp1.xms2",
-    "xcore.xbp2.xms2", "xcore.xbp2.xms1", "xcore.xbp2.xmc2", "xcore.xbp2.xmc1",
-    "xcore.xbn1.xmt", "xcore.xbn1.xml1", "xcore.xbn1.xml2",
-    "gap", "xcore.xbn1.xm1", "xcore.xbn1.xm2", "tap:xcore.xbn1.tail", "gap",
-    "xcore.xbn2.xml2", "xcore.xbn2.xml1", "xcore.xbn2.xmt",
-    "gap", "tap:xcore.xbn2.tail", "xcore.xbn2.xm2", "xcore.xbn2.xm1", "gap",
-    "xcmfb.xmra4p", "xcmfb.xmra2p", "xcmfb.xmra2n", "xcmfb.xmra4n",
-    "xcore.xbias.xmb2", "xcore.xbias.xmb3", "xcore.xbias.xmb5", "xcore.xbias.xmb8", "xcore.xbias.xmb6",
-]
-
-CAP_ROW = [
-    "xcmfb.xccp", "xcmfb.xcrp", "xcmfb.xcrn", "xcmfb.xccn",
-    "xcore.xbias.xcdn", "xcore.xbias.xcdrn", "xcore.xbias.xcdp", "xcore.xbias.xcdrp",
-]
-
-OTA_SIGNALS = ["INP", "INN", "OUTP", "OUTN", "VOCM", "P1", "P1B", "P2", "P2B", "RST", "IREF", "RBP", "RBN"]
-OTA_PORTS = OTA_SIGNALS + ["VDD", "VSS"]
-TRACK_ORDER = [  # channel tracks from the bottom; each input and output has a quiet neighbour
-    "INP", "IREF", "INN", "RBP", "OUTP", "RBN", "OUTN", "VOCM", "RST", "P1", "P1B", "P2", "P2B",
-]
-
-
-def check_rows(devices):
-    """Every schematic finger is drawn exactly once."""
-    drawn = {}
-    for item in filter(is_device, NMOS_ROW + PMOS_ROW):
-        name, fingers = item if isinstance(item, tuple) else (item, devices[item]["ng"])
-        drawn[name] = drawn.get(name, 0) + fingers
-    for name in CAP_ROW:
-        drawn[name] = 1
-    for name, device in devices.items():
-        wanted = device["ng"] if device["model"].startswith("sg13") else 1
-        if drawn.get(name) != wanted:
-            raise RuntimeError(f"{name}: {drawn.get(name)} drawn, {wanted} wanted")
-    for name in drawn:
-        if name not in devices:
-            raise RuntimeError(f"{name} is not in the schematic")
+    end_n, right_n = draw_cluster(cell, straps, devices, "right", [
+        (s + "xmb9", 1, ["VBNC", "b"], "VBNC"), (s + "xmb7c", 1, ["VBN", "e"], "VBNC"),
+        (s + "xmb7", 1, ["e", "VSS"], "VBN"), (s + "xmb4", 1, ["c", "VSS"], "port:IREF")], 3.2, False)
+    end_p, right_p = draw_cluster(cell, straps, devices, "right", [
+        (s + "xmb8", 1, ["VDD", "a'"], "VBP"), (s + "xmb6", 1, ["VDD", "b'"], "VBP")], 3.2, True)
+    if max(end_n, end_p) > BIAS_EDGE:
+        raise RuntimeError("the right bias block runs past its edge")
+    bridge(cell, straps, "right", right_n["e"][-1], "e", "VRN")
+    bridge(cell, straps, "right", right_n["c"][0], "c", "VBPC")
+    bridge(cell, straps, "right", right_p["a'"][0], "VBNC", "a'")
+    bridge(cell, straps, "right", right_n["VBN"][0], "VBN", "b'")
+    wire(cell, 3, 2.0, PORT_Y["RBN"], 2.0, SLOT["b"], 0.3)
+    via_stack(cell, 2.0, SLOT["b"], 2, 3)
+    via_stack(cell, 2.0, PORT_Y["RBN"], 3, 4)
+    straps.touch("right:b", SLOT["b"], 2.0)
+    for slot in ("VSS", "CMC", "VBN", "VBNC", "VRP", "VBP", "VBPC", "VRN", "VDD"):
+        straps.touch(slot, SLOT[slot], -BIAS_EDGE)
+        straps.touch(slot, SLOT[slot], BIAS_EDGE)
 
 
 def draw_ota(layout):
-    circuits = read_netlist(os.path.join(ROOT, "circuits", "ota.spice"))
-    devices = flatten(circuits, "ota")
-    check_rows(devices)
+    devices = flatten(read_netlist(os.path.join(ROOT, "circuits", "ota.spice")), "ota")
+    half, spots = draw_ota_half(layout, devices)
     top = layout.create_cell("ota")
-    x_start = 3.0
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(0, 0))))
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(0, 0))))
+    straps = Straps(top)
+    draw_bias(top, straps, devices)
+    edge = spots["rows_end"] + 5.0
 
-    # NMOS ROW
-    nmos_y = 4.0
-    nmos, nmos_end = draw_row(top, devices, NMOS_ROW, "nmos", x_start, nmos_y, False)
-    nmos_height = finger_width(devices, NMOS_ROW)
+    # SIDE VIAS
+    # The folding nodes and top sources are split across both halves, so each side's cascode
+    # meets the other strap on its own side of the axis.
+    for sign, f_y, t_y in ((1, SINKS + 8.5, MAIN + 8.7), (-1, SINKS + 7.1, MAIN + 7.3)):
+        via(top, 2, sign * spots["f"], f_y)
+        via(top, 2, sign * spots["t"], t_y)
 
-    # CHANNEL
-    nets = []
-    for one in nmos:
-        for net, *_ in one.terminals:
-            if net not in SUPPLY and net not in nets:
-                nets.append(net)
-    for item in PMOS_ROW:
-        if isinstance(item, str) and item.startswith("tap:") and item[4:] not in nets:
-            nets.append(item[4:])
-    for name in [device_name(item) for item in PMOS_ROW if is_device(item)] + CAP_ROW:
-        for net in devices[name]["nets"][:3]:
-            if net not in SUPPLY and net not in nets:
-                nets.append(net)
-    for port in OTA_SIGNALS:
-        if port not in nets:
-            raise RuntimeError(f"port {port} reaches no device")
-    tracks, y = {}, nmos_y + nmos_height + 2.0
-    for net in TRACK_ORDER + [net for net in nets if net not in TRACK_ORDER]:
-        width = 0.8 if net in HEAVY else 0.3
-        space = 0.7 if net in QUIET else 0.3
-        y += width / 2 + space - 0.3
-        tracks[net] = (snap(y), width)
-        y += width / 2 + space
-    channel_top = y + 0.5
+    # the folding-node columns from the pair to the sinks, two on each side of the axis
+    for sign in (1, -1):
+        for x, y in ((0.7, MAIN + 4.0), (1.4, MAIN + 5.2)):
+            wire(top, 3, sign * x, SINKS + 7.1 if x < 1 else SINKS + 8.5, sign * x, y, 0.3)
+            via_stack(top, sign * x, y, 2, 3)
+            via_stack(top, sign * x, SINKS + 7.1 if x < 1 else SINKS + 8.5, 2, 3)
 
-    # PMOS ROW
-    pmos_y = snap(channel_top + finger_width(devices, PMOS_ROW) + 1.5)
-    pmos, pmos_end = draw_row(top, devices, PMOS_ROW, "pmos", x_start, pmos_y, True)
-
-    # WELLS
-    strip_bottom = pmos_y + 2.3
-    groups, current = [], None
-    for one in pmos:
-        at_vdd = one.name != "tap" and devices[one.name]["nets"][3] == "VDD"
-        key = "VDD" if at_vdd else "own"
-        if current and current[0] == key:
-            current[1].append(one)
-        else:
-            current = (key, [one])
-            groups.append(current)
-    for key, members in groups:
-        left = min(m.well.left for m in members)
-        right = max(m.well.right for m in members)
-        bottom = min(m.well.bottom for m in members)
-        upper = strip_bottom + 0.5 if key == "VDD" else max(m.well.top for m in members)
-        box(top, NWELL, left, bottom, right, upper)
-
-    # RAILS
-    width = max(nmos_end, pmos_end) + 1.0
-    rail_vss = (0.0, 2.5)
-    rail_vdd = (strip_bottom + 0.1, strip_bottom + 1.7)
-
-    # substrate ties under the VSS rail
-    place(top, pcell(layout, "ptap1", {"w": size(snap(width - 3.0)), "l": "1.0u"}), 1.5, 0.75)
-    box(top, METAL[1], 1.5, 0.75, width - 1.5, 1.75)
-    box(top, METAL[2], 1.5, 0.75, width - 1.5, 1.75)
-    via_row(top, 1.5, width - 1.5, 1.25, 1, 3)
-
-    # n-well ties under the VDD rail
-    # These are drawn by hand because the kit's ntap1 adds nBuLay, which Magic reads as a deep n-well.
-    box(top, NWELL, 1.0, strip_bottom, width - 1.0, rail_vdd[1] + 0.4)
-    tie_y = (rail_vdd[0] + rail_vdd[1]) / 2
-    box(top, ACTIV, 1.8, tie_y - 0.4, width - 1.8, tie_y + 0.4)
-    count = int((width - 4.0) / 0.4)
-    for k in range(count):
-        x = 2.0 + 0.4 * k
-        box(top, CONT, x, tie_y - 0.08, x + 0.16, tie_y + 0.08)
-    box(top, METAL[1], 1.9, tie_y - 0.3, width - 1.9, tie_y + 0.3)
-    box(top, METAL[2], 1.9, tie_y - 0.3, width - 1.9, tie_y + 0.3)
-    via_row(top, 1.9, width - 1.9, tie_y, 1, 3)
-
-    # DEVICE WIRES
-    # NMOS wires rise on Metal5 and PMOS wires fall on Metal3, so they can share x in the channel.
-    # Supply wires go the other way, to their rails.
-    nmos_columns = []
-    for one in nmos:
-        for net, x, y0, level in one.terminals:
-            if net == "VSS":
-                via_stack(top, x, y0, level, 3)
-                wire(top, 3, x, y0, x, rail_vss[1] - 0.3, 0.3)
-            else:
-                via_stack(top, x, y0, level, 5)
-                track_y, track_width = tracks[net]
-                wire(top, 5, x, y0, x, track_y, 0.3)
-                via(top, 4, x, track_y)
-                nmos_columns.append(x)
-    for one in pmos:
-        for net, x, y0, level in one.terminals:
-            via_stack(top, x, y0, level, 3)
-            if net == "VDD":
-                wire(top, 3, x, y0, x, rail_vdd[0] + 0.3, 0.3)
-            else:
-                track_y, track_width = tracks[net]
-                wire(top, 3, x, y0, x, track_y, 0.3)
-                via(top, 3, x, track_y)
-
-    # CAPACITORS
-    # Their Metal5 drops cross the channel too, so each is moved clear of the NMOS wires.
-    def free(x):
-        return all(abs(x - column) > 0.65 for column in nmos_columns) and x > 3.0
-
-    island_y = rail_vdd[1] + 1.0
-    cursor, caps = x_start, []
-    for name in CAP_ROW:
-        cap = place_cmim(top, devices[name], cursor, island_y, free)
-        caps.append(cap)
-        cursor = cap["right"] + 2.0
-    vss_top = max(cap["upper"] for cap in caps) + 2.5
-    width = max(width, cursor)
-    rail_top = (vss_top, vss_top + 2.0)
-    for cap in caps:
-        for end in ("top", "bottom"):
-            net, x, y0 = cap[end]
-            if net == "VDD":
-                box(top, METAL[5], x - 0.5, rail_vdd[0] + 0.3, x + 0.5, y0 + 0.5)
-                via_stack(top, x, (rail_vdd[0] + rail_vdd[1]) / 2, 3, 5)
-            elif net == "VSS":
-                right = cap["plate_right"]
-                box(top, METAL[5], right - 1.0, cap["upper"] - 0.5, right, rail_top[0] + 1.0)
-                via_stack(top, right - 0.5, rail_top[0] + 0.6, 3, 5)
-            else:
-                track_y, track_width = tracks[net]
-                wire(top, 5, x, y0, x, track_y, 0.5)
-                via(top, 4, x, track_y)
-    box(top, METAL[3], 0.0, rail_top[0], width, rail_top[1])
-
-    # VSS between the two rails, on the left edge
-    box(top, METAL[5], 0.2, rail_vss[0] + 0.2, 1.2, rail_top[1] - 0.2)
-    for y0 in (1.25, rail_top[0] + 1.0):
-        for dy in (-0.4, 0.4):
-            via_stack(top, 0.7, y0 + dy, 3, 5)
-
-    # rails at the full width
-    box(top, METAL[3], 0.0, rail_vss[0], width, rail_vss[1])
-    box(top, METAL[3], 0.0, rail_vdd[0], width, rail_vdd[1])
-
-    # TRACKS
-    reach = {}
-    for one in nmos + pmos:
-        for net, x, *_ in one.terminals:
-            reach.setdefault(net, []).append(x)
-    for cap in caps:
-        for end in ("top", "bottom"):
-            net, x, _ = cap[end]
-            reach.setdefault(net, []).append(x)
-    for net, (track_y, track_width) in tracks.items():
-        xs = reach.get(net, [])
-        left = 1.6 if net in OTA_SIGNALS else min(xs)
-        box(top, METAL[4], left - 0.15, track_y - track_width / 2, max(xs) + 0.15, track_y + track_width / 2)
+    # DECOUPLING
+    # 2 pF on each bias line, VBN and VRN to VSS at the left and VBP and VRP from VDD at the right.
+    side = devices["xcore.xbias.xcdn"]["w"]
+    lower, upper = 0.6, 0.6 + side + 2.6  # TopMetal1 plates 1.8 um apart gave Magic an infinite coupling
+    for y in (lower, upper):
+        place_cap(top, side, 2.4, y)
+        place_cap(top, side, -2.4 - side, y)
+    outer = spots["rows_end"]
+    for y, x, slot in ((lower, outer + 2.5, "VBN"), (upper, outer + 1.0, "VRN")):
+        top_plate(top, -x, y + side / 2, y + side / 2)
+        box(top, METAL[6], -x, y + side / 2 - 0.9, -2.4 - side + 1.0, y + side / 2 + 0.9)
+        box(top, METAL[5], -x - 0.35, y + side / 2, -x + 0.35, SLOT[slot])
+        via_stack(top, -x, SLOT[slot], 2, 5)
+        box(top, METAL[5], 2.4 + side, y + side / 2 - 0.5, x, y + side / 2 + 0.5)
+        box(top, METAL[5], x - 0.35, y + side / 2, x + 0.35, SLOT["VBP" if slot == "VBN" else "VRP"])
+        via_stack(top, x, SLOT["VBP" if slot == "VBN" else "VRP"], 2, 5)
+        box(top, METAL[6], 2.4 + side - 1.0, y + side / 2 - 0.9, outer + 4.0, y + side / 2 + 0.9)
+        via_stack(top, outer + 4.0, y + side / 2, 5, 6)
+        via_stack(top, -2.4 - side + 0.6, y + side / 2, 3, 5)
+        wire(top, 3, -2.4 - side + 0.6, y + side / 2, -outer - 4.0, y + side / 2, 0.5)
+    box(top, METAL[5], outer + 3.65, lower + side / 2, outer + 4.35, PORT_Y["VDD"])
+    via_stack(top, outer + 4.0, PORT_Y["VDD"], 4, 5)
+    wire(top, 3, -outer - 4.0, lower + side / 2, -outer - 4.0, PORT_Y["VSS"], 0.5)
+    via_stack(top, -outer - 4.0, PORT_Y["VSS"], 3, 4)
 
     # PORTS
-    for net in OTA_SIGNALS:
-        track_y, _ = tracks[net]
-        via(top, 3, 1.75, track_y)
-        box(top, METAL[3], 0.0, track_y - 0.15, 1.9, track_y + 0.15)
-        label(top, 3, net, 0.15, track_y)
-    label(top, 3, "VSS", 0.15, (rail_vss[0] + rail_vss[1]) / 2)
-    label(top, 3, "VDD", 0.15, (rail_vdd[0] + rail_vdd[1]) / 2)
+    for name, y, width in PORT_STRAPS:
+        box(top, METAL[4], -edge, y - width / 2, edge, y + width / 2)
+        label(top, 4, name, -edge, y)
+    for y in SHIELDS:
+        box(top, METAL[4], -edge, y - 0.2, edge, y + 0.2)
+    for name, x, y in (("INP", -3.0, MAIN_TOP + 1.7), ("INN", 3.0, MAIN_TOP + 1.0)):
+        box(top, METAL[3], x - 0.2, y - 0.25, x + 0.2, TOP)
+        via(top, 2, x, y)
+        label(top, 3, name, x, TOP)
+    label(top, 3, "OUTN", -spots["out"], TOP)
+    label(top, 3, "OUTP", spots["out"], TOP)
+    straps.draw()
     return top
 
 
