@@ -237,7 +237,7 @@ BIAS_EDGE = 12.3  # the bias block takes |x| below this in the small rows
 
 # port straps on Metal4: name, height, width
 PORT_STRAPS = [
-    ("RBN", SINKS + 2.0, 0.4), ("RBP", SINKS + 4.0, 0.4), ("VSS", SINKS + 9.9, 2.0),
+    ("RBN", SINKS + 2.0, 0.4), ("RBP", SINKS + 4.0, 0.4), ("VSS", SINKS + 8.5, 2.0),
     ("IREF", SMALL + 2.0, 0.4), ("RST", SMALL + 3.5, 0.4), ("P1", SMALL + 5.0, 0.4), ("P2", SMALL + 6.5, 0.4),
     ("P1B", PMOS_TOP - 8.0, 0.4), ("P2B", PMOS_TOP - 6.5, 0.4), ("VOCM", PMOS_TOP - 5.0, 0.4),
     ("VDD", PMOS_TOP + 1.15, 2.0),
@@ -310,7 +310,7 @@ def draw_ota_half(layout, devices):
     # drawn at the top of the row where the straps run.
     finger = devices[n + "xmsa1"]["w"] / devices[n + "xmsa1"]["ng"]
     length = devices[n + "xmsa1"]["l"]
-    fn, fp, vss = SINKS + 7.1, SINKS + 8.5, SINKS + 9.9
+    fn, vss, fp = SINKS + 7.1, SINKS + 8.5, SINKS + 9.9
     cmc, vbn = SINKS - 1.0, SINKS - 1.7
     alternate = lambda count: [vss if k % 2 == 0 else (fn if k % 4 == 1 else fp) for k in range(count + 1)]
     pieces = [(finger, 12, cmc, alternate(12)), (finger, 4, vbn, alternate(4)), (finger, 12, cmc, alternate(12)),
@@ -432,10 +432,9 @@ def draw_ota_half(layout, devices):
     for gap in gaps[:-1]:
         if min(abs(gap - other) for other in taken) < 0.8:
             continue
-        via_stack(cell, gap, tie + 0.3, 1, 2)
-        wire(cell, 2, gap, tie + 0.3, gap, vss, 0.3)
+        via_stack(cell, gap, tie + 0.3, 1, 3)
         via_stack(cell, gap, vss, 2, 4)
-        wire(cell, 3, gap, SHIELDS[0], gap, vss, 0.3)
+        wire(cell, 3, gap, SHIELDS[0], gap, tie + 0.3, 0.3)
         for y in SHIELDS:
             via_stack(cell, gap, y, 3, 4)
     for y in (cmc, vbn):
@@ -444,7 +443,7 @@ def draw_ota_half(layout, devices):
     # MAIN ROW
     # The input pair reads M1 M2 | M2 M1 across the axis, in a well of its own on the tail.
     m1, mt, mp = devices[n + "xm1"], devices[n + "xmt"], devices[n + "xmp1"]
-    tail, fn_top, fp_top, vdd, tn, tp = MAIN + 2.0, MAIN + 4.0, MAIN + 5.2, MAIN + 5.8, MAIN + 7.3, MAIN + 8.7
+    tail, fn_top, fp_top, vdd, tn, tp = MAIN + 2.0, MAIN + 3.0, MAIN + 5.8, MAIN + 5.8, MAIN + 7.3, MAIN + 8.7
     inn, inp, vbp = MAIN_TOP + 1.0, MAIN_TOP + 1.7, MAIN_TOP + 1.0
     finger = m1["w"] / m1["ng"]
     right, bar, strips = mos(cell, "pmos", 0.6, MAIN, finger, m1["l"], 2, [tail, fp_top, tail], flip=True)
@@ -453,10 +452,11 @@ def draw_ota_half(layout, devices):
     straps.touch("FP", fp_top, strips[1])
     straps.touch("TAIL", tail, strips[0], 0.6)
     straps.touch("TAIL", tail, 0.3, 0.6)
-    right, bar, strips = mos(cell, "pmos", right + 0.6, MAIN, finger, m1["l"], 2, [tail, fn_top, tail], flip=True)
+    right, bar, strips = mos(cell, "pmos", right + 0.7, MAIN, finger, m1["l"], 2, [tail, fn_top, tail], flip=True)
     gate_drop(cell, strips[-1] - 0.44, bar, inp)
     straps.touch("FN", fn_top, 0.3)
     straps.touch("FN", fn_top, strips[1])
+    straps.touch("FP", fp_top, strips[1])  # as long as FN
     box(cell, METAL[2], 0.0, inn - 0.15, 3.3, inn + 0.15)
     box(cell, METAL[2], 0.0, inp - 0.15, 3.8, inp + 0.15)
     well_tie(cell, right + 0.5, MAIN + 0.5, right + 0.9, MAIN + 9.5)
@@ -477,7 +477,7 @@ def draw_ota_half(layout, devices):
     sources = [(finger, 16, [vdd if k % 2 == 0 else (tn if k % 4 == 1 else tp) for k in range(17)]),
                (finger, 2, [tn, vdd, tp]), (finger / 2, 2, [tn, vdd, tp])]
     for height, count, taps in sources:
-        right, bar, strips = mos(cell, "pmos", right + 0.6, MAIN_TOP - height, height, mp["l"], count, taps, flip=True)
+        right, bar, strips = mos(cell, "pmos", right + 0.7, MAIN_TOP - height, height, mp["l"], count, taps, flip=True)
         gate_drop(cell, strips[0] + 0.34, bar, vbp)
         for strip, tap in zip(strips, taps):
             straps.touch(("VDD", "TN", "TP")[(vdd, tn, tp).index(tap)], tap, strip, 0.6)
@@ -489,7 +489,7 @@ def draw_ota_half(layout, devices):
     # WELLS AND TIES OF THE PMOS ROWS
     ntap = PMOS_TOP + 1.15
     well_tie(cell, 0.3, ntap - 0.25, well_left - 2.1, ntap + 0.25)
-    box(cell, NWELL, 0.0, SLOT["VDD"] + 0.2, well_left - 1.8, ntap + 0.55)
+    box(cell, NWELL, 0.0, SLOT["VDD"] + 0.15, well_left - 1.8, ntap + 0.55)
     box(cell, NWELL, vdd_well, ntap, main_end + 0.31, MAIN_TOP + 0.31)
 
     # SUPPLY COLUMNS
@@ -593,16 +593,16 @@ def draw_ota(layout):
     # SIDE VIAS
     # The folding nodes and top sources are split across both halves, so each side's cascode
     # meets the other strap on its own side of the axis.
-    for sign, f_y, t_y in ((1, SINKS + 8.5, MAIN + 8.7), (-1, SINKS + 7.1, MAIN + 7.3)):
+    for sign, f_y, t_y in ((1, SINKS + 9.9, MAIN + 8.7), (-1, SINKS + 7.1, MAIN + 7.3)):
         via(top, 2, sign * spots["f"], f_y)
         via(top, 2, sign * spots["t"], t_y)
 
     # the folding-node columns from the pair to the sinks, two on each side of the axis
     for sign in (1, -1):
-        for x, y in ((0.7, MAIN + 4.0), (1.4, MAIN + 5.2)):
-            wire(top, 3, sign * x, SINKS + 7.1 if x < 1 else SINKS + 8.5, sign * x, y, 0.3)
+        for x, y, sink in ((0.7, MAIN + 3.0, SINKS + 7.1), (1.4, MAIN + 5.8, SINKS + 9.9)):
+            wire(top, 3, sign * x, sink, sign * x, y, 0.3)
             via_stack(top, sign * x, y, 2, 3)
-            via_stack(top, sign * x, SINKS + 7.1 if x < 1 else SINKS + 8.5, 2, 3)
+            via_stack(top, sign * x, sink, 2, 3)
 
     # DECOUPLING
     # 2 pF on each bias line, VBN and VRN to VSS at the left and VBP and VRP from VDD at the right.
