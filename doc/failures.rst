@@ -390,3 +390,29 @@ Folded first integrator on the old OTA
    device at 3.8 and 3.9 fF are the rppd bodies of RBP and RBN (GatPoly under the resistor marker,
    which Magic keeps as a node of its own), not metal, and the two near 50 fF are the wrapper's
    spare VSS straps.
+
+Mirrored first integrator on the mirrored OTA
+   With the OTA drawn as two mirrored halves, the first integrator is 319 x 340 um (0.109 mm^2)
+   against 0.06 mm^2. The bootstrapped switch sits beside the OTA under its Metal4 straps and hops
+   them on Metal5, and the shared gates hang beside row 1. DRC, LVS and extraction pass for both
+   cells. X reads 34.4 and 34.8 fF, and X, S and K match within 0.4 fF. S/F still carries 108.6 fF a
+   side against 100 fF, for the reasons given for the first cut.
+
+   On the merged extracted netlists we measured:
+
+   - ``settle``: 12.8 ns at tt, 21.5 ns at ss_cold, 17.0 ns at ss_hot and 9.9 ns at ff_hot, all
+     within 22 ns. The common-mode error is 11.7 mV at ss_cold against 5 mV.
+   - ``offset`` with no mismatch: 0.106 mV at tt. With 30 samples the 3-sigma band is -0.57 to
+     0.81 mV, inside 1 mV but outside the 0.5 mV stretch.
+   - ``noise``: 76.9 dB at tt against 80 dB, with a weight ratio of 1.0006. The NMOS boosters give
+     half of the P1 noise.
+   - ``int1_step``: 0.0009 mV at tt but 0.247 mV at ss_hot against 0.1 mV (0.033 mV on the
+     schematic).
+
+   We traced the X error at ss_hot by removing parasitic capacitors from a copy of the extracted
+   netlist. Without the coupling of BP and BN to anything but their supplies and S it reads
+   0.202 mV. Without every capacitor on X, S, K, F and L it reads 0.200 mV, and without the OTA's
+   internal wiring it reads 0.247 mV. No single group explains it. BP couples 24.8 fF to SAMPB,
+   where both switch exits climb side by side past the OTA, but that coupling is common to both
+   sides. A copy with no wiring at all was refused by signoff, because it holds under half of
+   Magic's capacitance, so the cause is still open.
