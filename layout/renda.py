@@ -223,7 +223,8 @@ OTA_SIGNALS = ["INP", "INN", "OUTP", "OUTN", "VOCM", "P1", "P1B", "P2", "P2B", "
 OTA_PORTS = OTA_SIGNALS + ["VDD", "VSS"]
 
 # heights of the rows and of the channel between the NMOS and PMOS rows
-SINKS = 93.3  # bottom of the sink row, above the capacitors
+DECAP_X, DECAP_Y, DECAP_GAP = 2.4, 0.6, 2.6  # decoupling MIMs from the axis and the bottom
+SINKS = 78.5  # bottom of the sink row, above the capacitors
 SMALL = SINKS + 12.6  # bottom of the small NMOS row
 CHANNEL = SMALL + 11.3
 LOWER = ["VSS", "CMC", "VBN", "VBNC", "a", "b", "c", "d", "e", "T", "VRP", "OUT"]  # reached by NMOS strips
@@ -381,7 +382,7 @@ def draw_ota_half(layout, devices):
     for k, strip in enumerate(strips_p):
         straps.touch("mpc", t_strap if k % 2 == 0 else out_high, strip, 0.4)
     f_x, out_x, t_x = strips_n[2], strips_n[5], strips_p[0]
-    cmc_x = out_x - 2.5
+    cmc_x = DECAP_X + devices["xcore.xbias.xcdn"]["w"] + 1.6 + devices["xcmfb.xccp"]["w"] - 1.0
     for y in (fn, fp):
         straps.touch(f"F{y}", y, f_x, 0.8)
     wire(cell, 3, f_x, fn, f_x, SLOT["F"], 0.3)
@@ -428,7 +429,7 @@ def draw_ota_half(layout, devices):
     # A tie row between the NMOS rows, joined to the sinks' VSS strap and the shields of RBN and
     # RBP in every gap between sink pieces that no column crosses.
     place(cell, pcell(layout, "ptap1", {"w": size(snap(rows_end)), "l": "0.6u"}), 0.0, tie)
-    taken = [cmfb_n["CMC"][0], cmfb_n["VBN"][0], f_x, cmc_x, 2.0] + columns
+    taken = [cmfb_n["CMC"][0], cmfb_n["VBN"][0], f_x] + columns
     for gap in gaps[:-1]:
         if min(abs(gap - other) for other in taken) < 0.8:
             continue
@@ -515,23 +516,36 @@ def draw_ota_half(layout, devices):
         straps.touch(slot, SLOT[slot], x)
 
     # CMFB CAPACITORS
-    # Cc takes the output on its top plate and CMC below; Cr takes RA on top and RF below.
+    # Beside the decoupling capacitors, between their TopMetal1 tabs. Cc takes the output on its
+    # top plate and CMC below, Cr takes RA on top and RF below. Their Metal5 runs rise beside the
+    # decoupling column and turn inward above it, the farthest one highest, so that none cross.
     cc, cr = devices["xcmfb.xccp"], devices["xcmfb.xcrp"]
-    cap_y = 78.4
-    cc_x = out_x - 4.0
-    place_cap(cell, cc["w"], cc_x, cap_y)
-    top_plate(cell, out_x, cap_y + cc["w"] - 1.0, cap_y + cc["w"] + 1.5)
-    box(cell, METAL[5], out_x - 0.35, cap_y + cc["w"] + 1.5, out_x + 0.35, out_low)
+    side = devices["xcore.xbias.xcdn"]["w"]
+    beside = DECAP_X + side + 1.6
+    cc_y = DECAP_Y + side / 2 + 3.15
+    cr_y = cc_y + cc["w"] + 2.5
+    turns = [DECAP_Y + 2 * side + DECAP_GAP + 1.6 + 1.2 * k for k in range(3)]
+    place_cap(cell, cc["w"], beside, cc_y)
+    place_cap(cell, cr["w"], beside, cr_y)
+    out_rise = beside + cc["w"] + 1.6
+    box(cell, METAL[6], beside + cc["w"] - 1.0, cc_y + cc["w"] / 2 - 0.9, out_rise + 0.9, cc_y + cc["w"] / 2 + 0.9)
+    via_stack(cell, out_rise, cc_y + cc["w"] / 2, 5, 6)
+    box(cell, METAL[5], out_rise - 0.35, cc_y + cc["w"] / 2, out_rise + 0.35, turns[2] + 0.35)
+    box(cell, METAL[5], out_x - 0.35, turns[2] - 0.35, out_rise + 0.35, turns[2] + 0.35)
+    box(cell, METAL[5], out_x - 0.35, turns[2] - 0.35, out_x + 0.35, out_low)
     via_stack(cell, out_x, out_low, 2, 5)
-    box(cell, METAL[5], cmc_x - 0.35, cap_y + cc["w"], cmc_x + 0.35, cmc)
-    via_stack(cell, cmc_x, cmc, 2, 5)
-    cr_x = min(rf_x, ra_x) - 2.5
-    place_cap(cell, cr["w"], cr_x, cap_y)
-    top_plate(cell, ra_x, cap_y + cr["w"] - 1.0, cap_y + cr["w"] + 1.5)
-    box(cell, METAL[5], ra_x - 0.35, cap_y + cr["w"] + 1.5, ra_x + 0.35, SLOT["b"])
-    via_stack(cell, ra_x, SLOT["b"], 2, 5)
-    box(cell, METAL[5], rf_x - 0.35, cap_y + cr["w"], rf_x + 0.35, SLOT["a"])
-    via_stack(cell, rf_x, SLOT["a"], 2, 5)
+    box(cell, METAL[5], cmc_x - 0.35, cc_y + cc["w"], cmc_x + 0.35, turns[0] - 1.2)
+    via_stack(cell, cmc_x, turns[0] - 1.2, 3, 5)
+    wire(cell, 3, cmc_x, turns[0] - 1.2, cmc_x, cmc, 0.3)
+    via_stack(cell, cmc_x, cmc, 2, 3)
+    ra_rise, rf_rise = beside + cr["w"] / 2 + 0.5, beside + 1.0
+    top_plate(cell, ra_rise, cr_y + cr["w"] - 1.0, cr_y + cr["w"] + 1.3)
+    for rise, target, turn, slot, start in ((rf_rise, rf_x, turns[0], "a", cr_y + cr["w"] - 0.5),
+                                            (ra_rise, ra_x, turns[1], "b", cr_y + cr["w"] + 1.3)):
+        box(cell, METAL[5], rise - 0.35, start, rise + 0.35, turn + 0.35)
+        box(cell, METAL[5], target - 0.35, turn - 0.35, rise + 0.35, turn + 0.35)
+        box(cell, METAL[5], target - 0.35, turn - 0.35, target + 0.35, SLOT[slot])
+        via_stack(cell, target, SLOT[slot], 2, 5)
 
     straps.draw()
     return cell, {"f": f_x, "t": t_x, "out": out_x, "rows_end": rows_end}
@@ -541,7 +555,7 @@ def draw_ota_half(layout, devices):
 
 def draw_bias(cell, straps, devices):
     """The bias block on the axis, in the small rows, with a clear lane at |x| < 2.5 um for the
-    folding-node columns and the RBP and RBN drops."""
+    folding-node columns and the RBP and RBN drops, which a VSS column keeps apart."""
     s = "xcore.xbias."
     end_n, left_n = draw_cluster(cell, straps, devices, "left", [
         (s + "xmr", 1, ["a", "VSS"], "a"), (s + "xmb1", 1, ["VSS", "d"], "a"),
@@ -555,10 +569,10 @@ def draw_bias(cell, straps, devices):
     bridge(cell, straps, "left", left_p[s + "xmb2"][0], "d", "VBP")
     bridge(cell, straps, "left", left_p["c'"][0], "VBPC", "c'")
     bridge(cell, straps, "left", left_p["e'"][-1], "VRP", "e'")
-    wire(cell, 3, -2.0, PORT_Y["RBP"], -2.0, SLOT["d'"], 0.3)
-    via_stack(cell, -2.0, SLOT["d'"], 2, 3)
-    via_stack(cell, -2.0, PORT_Y["RBP"], 3, 4)
-    straps.touch("left:d'", SLOT["d'"], -2.0)
+    wire(cell, 3, -2.1, PORT_Y["RBP"], -2.1, SLOT["d'"], 0.3)
+    via_stack(cell, -2.1, SLOT["d'"], 2, 3)
+    via_stack(cell, -2.1, PORT_Y["RBP"], 3, 4)
+    straps.touch("left:d'", SLOT["d'"], -2.1)
 
     end_n, right_n = draw_cluster(cell, straps, devices, "right", [
         (s + "xmb9", 1, ["VBNC", "b"], "VBNC"), (s + "xmb7c", 1, ["VBN", "e"], "VBNC"),
@@ -571,10 +585,18 @@ def draw_bias(cell, straps, devices):
     bridge(cell, straps, "right", right_n["c"][0], "c", "VBPC")
     bridge(cell, straps, "right", right_p["a'"][0], "VBNC", "a'")
     bridge(cell, straps, "right", right_n["VBN"][0], "VBN", "b'")
-    wire(cell, 3, 2.0, PORT_Y["RBN"], 2.0, SLOT["b"], 0.3)
-    via_stack(cell, 2.0, SLOT["b"], 2, 3)
-    via_stack(cell, 2.0, PORT_Y["RBN"], 3, 4)
-    straps.touch("right:b", SLOT["b"], 2.0)
+    wire(cell, 3, 2.1, PORT_Y["RBN"], 2.1, SLOT["b"], 0.3)
+    via_stack(cell, 2.1, SLOT["b"], 2, 3)
+    via_stack(cell, 2.1, PORT_Y["RBN"], 3, 4)
+    straps.touch("right:b", SLOT["b"], 2.1)
+
+    # VSS columns between the RBP and RBN drops and the folding-node columns
+    for x in (-1.55, 1.55):
+        wire(cell, 3, x, SHIELDS[0], x, SLOT["d'"], 0.3)
+        for y in SHIELDS + [PORT_Y["VSS"]]:
+            via_stack(cell, x, y, 3, 4)
+        via_stack(cell, x, SLOT["VSS"], 2, 3)
+        straps.touch("VSS", SLOT["VSS"], x)
     for slot in ("VSS", "CMC", "VBN", "VBNC", "VRP", "VBP", "VBPC", "VRN", "VDD"):
         straps.touch(slot, SLOT[slot], -BIAS_EDGE)
         straps.touch(slot, SLOT[slot], BIAS_EDGE)
@@ -597,33 +619,38 @@ def draw_ota(layout):
         via(top, 2, sign * spots["f"], f_y)
         via(top, 2, sign * spots["t"], t_y)
 
-    # the folding-node columns from the pair to the sinks, two on each side of the axis
-    for sign in (1, -1):
-        for x, y, sink in ((0.7, MAIN + 3.0, SINKS + 7.1), (1.4, MAIN + 5.8, SINKS + 9.9)):
-            wire(top, 3, sign * x, sink, sign * x, y, 0.3)
-            via_stack(top, sign * x, y, 2, 3)
-            via_stack(top, sign * x, sink, 2, 3)
+    # FOLDING-NODE COLUMNS
+    # Two from the pair to the sinks on each side of the axis. FN takes the inner one at the right
+    # and the outer one at the left, so that each node has one column beside the VSS shield.
+    fn, fp = (MAIN + 3.0, SINKS + 7.1), (MAIN + 5.8, SINKS + 9.9)
+    for x, (y, sink) in ((0.45, fn), (1.0, fp), (-0.45, fp), (-1.0, fn)):
+        wire(top, 3, x, sink, x, y, 0.3)
+        via_stack(top, x, y, 2, 3)
+        via_stack(top, x, sink, 2, 3)
 
     # DECOUPLING
     # 2 pF on each bias line, VBN and VRN to VSS at the left and VBP and VRP from VDD at the right.
     side = devices["xcore.xbias.xcdn"]["w"]
-    lower, upper = 0.6, 0.6 + side + 2.6  # TopMetal1 plates 1.8 um apart gave Magic an infinite coupling
+    lower, upper = DECAP_Y, DECAP_Y + side + DECAP_GAP
     for y in (lower, upper):
-        place_cap(top, side, 2.4, y)
-        place_cap(top, side, -2.4 - side, y)
+        place_cap(top, side, DECAP_X, y)
+        place_cap(top, side, -DECAP_X - side, y)
     outer = spots["rows_end"]
-    for y, x, slot in ((lower, outer + 2.5, "VBN"), (upper, outer + 1.0, "VRN")):
-        top_plate(top, -x, y + side / 2, y + side / 2)
-        box(top, METAL[6], -x, y + side / 2 - 0.9, -2.4 - side + 1.0, y + side / 2 + 0.9)
-        box(top, METAL[5], -x - 0.35, y + side / 2, -x + 0.35, SLOT[slot])
+    plate_edge = DECAP_X + side - 0.6  # inside the bottom plate
+    for y, x, slot, bottom in ((lower, outer + 2.5, "VBN", "VBP"), (upper, outer + 1.0, "VRN", "VRP")):
+        middle = y + side / 2
+        top_plate(top, -x, middle, middle)
+        box(top, METAL[6], -x, middle - 0.9, -plate_edge, middle + 0.9)
+        box(top, METAL[5], -x - 0.35, middle, -x + 0.35, SLOT[slot])
         via_stack(top, -x, SLOT[slot], 2, 5)
-        box(top, METAL[5], 2.4 + side, y + side / 2 - 0.5, x, y + side / 2 + 0.5)
-        box(top, METAL[5], x - 0.35, y + side / 2, x + 0.35, SLOT["VBP" if slot == "VBN" else "VRP"])
-        via_stack(top, x, SLOT["VBP" if slot == "VBN" else "VRP"], 2, 5)
-        box(top, METAL[6], 2.4 + side - 1.0, y + side / 2 - 0.9, outer + 4.0, y + side / 2 + 0.9)
-        via_stack(top, outer + 4.0, y + side / 2, 5, 6)
-        via_stack(top, -2.4 - side + 0.6, y + side / 2, 3, 5)
-        wire(top, 3, -2.4 - side + 0.6, y + side / 2, -outer - 4.0, y + side / 2, 0.5)
+        via_stack(top, plate_edge, middle, 3, 5)
+        wire(top, 3, plate_edge, middle, x, middle, 0.5)
+        wire(top, 3, x, middle, x, SLOT[bottom], 0.3)
+        via_stack(top, x, SLOT[bottom], 2, 3)
+        box(top, METAL[6], plate_edge - 0.4, middle - 0.9, outer + 4.0, middle + 0.9)
+        via_stack(top, outer + 4.0, middle, 5, 6)
+        via_stack(top, -plate_edge, middle, 3, 5)
+        wire(top, 3, -plate_edge, middle, -outer - 4.0, middle, 0.5)
     box(top, METAL[5], outer + 3.65, lower + side / 2, outer + 4.35, PORT_Y["VDD"])
     via_stack(top, outer + 4.0, PORT_Y["VDD"], 4, 5)
     wire(top, 3, -outer - 4.0, lower + side / 2, -outer - 4.0, PORT_Y["VSS"], 0.5)
