@@ -310,6 +310,14 @@ Booster loops (booster_phase_margin at least 60 degrees, booster_crossover at le
 
    Best figures 55.9 degrees and 0.84. A faster booster needs its second pole moved up first.
 
+   The redrawn ``ota`` (two mirrored halves, 18,584 um^2 against 31,180 um^2) carries 1,119 fF of
+   wiring against 1,677 fF, with OUTN and OUTP at 55 fF against 104 to 111 fF. On the extracted cell
+   the main crossovers rise from 143 to 175 MHz (stage one) and from 71 to 90 MHz (stage two) at tt,
+   while the booster loops, which ``ota_ac`` builds from the schematic, keep their crossovers. The
+   crossover ratio therefore falls from 0.92 to 0.98 to 0.72 to 0.77 over the four corners, set by
+   stage two, and the booster margin stays at 56.0 degrees at ff_hot. The lighter layout exposes the
+   booster's speed and is not the cause of the miss.
+
 Folding nodes off their references (booster_hold, at most 5 mV)
    The error at ff_hot is static, not a slow start. A copy of the ``ota_start`` run at ff_hot that
    prints the errors from 0.9 us to 1.2 us reads FN and FP 8.4 to 8.9 mV above VRN and TN and TP 13.6

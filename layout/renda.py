@@ -314,18 +314,21 @@ def draw_ota_half(layout, devices):
     fn, vss, fp = SINKS + 7.1, SINKS + 8.5, SINKS + 9.9
     cmc, vbn = SINKS - 1.0, SINKS - 1.7
     alternate = lambda count: [vss if k % 2 == 0 else (fn if k % 4 == 1 else fp) for k in range(count + 1)]
-    pieces = [(finger, 12, cmc, alternate(12)), (finger, 4, vbn, alternate(4)), (finger, 12, cmc, alternate(12)),
-              (finger / 2, 2, vbn, [fn, vss, fp]), (finger / 2, 2, cmc, [fn, vss, fp])]
-    x, gaps = 0.6, []
-    for height, count, gate, taps in pieces:
-        x += 0.4 if height < finger and count == 2 and taps[0] == fn and gate == vbn else 0.0
+    # height, fingers, gate, strip taps and the space before the piece, which is wider ahead of
+    # the short pieces because their gate bars lie beside the last tall piece's strips
+    pieces = [(finger, 12, cmc, alternate(12), 0.6), (finger, 4, vbn, alternate(4), 0.6),
+              (finger, 12, cmc, alternate(12), 0.6), (finger / 2, 2, vbn, [fn, vss, fp], 1.0),
+              (finger / 2, 2, cmc, [fn, vss, fp], 0.6)]
+    x, gaps = 0.0, []
+    for height, count, gate, taps, space in pieces:
+        x += space
         right, bar, strips = mos(cell, "nmos", x, SINKS + finger - height, height, length, count, taps)
         gate_drop(cell, strips[0] + 0.44, bar, gate)
         for strip, tap in zip(strips, taps):
             straps.touch(("F" if tap != vss else "S") + str(tap), tap, strip, 0.9 if tap == vss else 0.8)
         gaps.append(right + 0.3)
-        x = right + 0.6
-    sinks_end = x
+        x = right
+    sinks_end = x + 0.6
     for y in (fn, fp):
         straps.touch(f"F{y}", y, 0.3, 0.8)
     tie = SINKS + 11.0
