@@ -751,6 +751,12 @@ LEAF_ORDER = {
 }
 LEAF_UPPER = {"bootswitch": ["xmchg", "xmpass", "xmpu", "xmpd", "xmbot", "xmholdn", "xmholdp", "xmoff"]}  # above the channel
 ISOLATED = {"bootswitch": [["xmsw", "xmin"], ["xmcas"]]}  # NMOS on their own p-wells, drawn first
+LEAF_EXITS = {  # each port's Metal4 exit from the left of the first row device, between the risers
+    "integrator1_inv": {"A": 0.8, "Y": 0.0, "VDD": 1.5, "VSS": 4.0},
+    "integrator1_nand": {"A": 0.9, "B": 1.6, "Y": 0.0, "VDD": 2.3, "VSS": 4.0},
+    "bootswitch": {"IN": 0.8, "OUT": 5.7, "CK": 1.5, "CKB": 6.4, "VDD": 8.4, "VSS": 4.3},
+}
+UPPER_SHIFT = {"bootswitch": 1.0}  # the upper row's via pads clear of the risers from below
 
 
 def draw_leaf(layout, name, path):
@@ -778,36 +784,34 @@ def draw_leaf(layout, name, path):
     block.pins = []
     upper = [devices[item] for item in LEAF_UPPER.get(name, [])]
     if upper:
-        shift = upper_shift(block, channel, upper)
-        slots += draw_devices(block, upper, shift, channel.top + 1.5)
+        check_upper(block, channel, upper, UPPER_SHIFT[name])
+        slots += draw_devices(block, upper, UPPER_SHIFT[name], channel.top + 1.5)
     for net, px, py in block.pins:  # down on Metal4, over the lower row's risers
         via_stack(cell, px, py, 3, 4)
         channel.join(net, px, py, 4)
     exits, top = {}, max([channel.top] + [slot.top for slot in slots])
     for port in ports:
-        x, track = snap(slots[0].left + 0.3), channel.tracks[port][0]
-        while not (block.clear(port, 4, x, track, top) and block.clear(port, 3, x, track - 0.25, track + 0.25)):
-            x = snap(x + 0.1)
+        x, track = snap(slots[0].left + 0.3 + LEAF_EXITS[name][port]), channel.tracks[port][0]
+        if not (block.clear(port, 4, x, track, top) and block.clear(port, 3, x, track - 0.25, track + 0.25)):
+            raise RuntimeError(f"{name}: the exit of {port} at x {x:.2f} meets another net")
         exits[port] = x
         channel.join(port, exits[port], top, 4)
     channel.draw()
     return cell, exits
 
 
-def upper_shift(block, channel, devices):
-    """The first x from 0 at which a row drawn above the channel lands its via pads clear of the
-    risers from below, and its own net's risers far enough that no two vias overlap in part. The row
-    is drawn once in a scratch layout to find its pins."""
+def check_upper(block, channel, devices, shift):
+    """Refuse a row above the channel whose via pads would meet the risers from below, or whose own
+    net's risers come so close that two vias overlap in part. The row is drawn once in a scratch
+    layout to find its pins."""
     layout = db.Layout()
     scratch = Block(layout.create_cell("scratch"))
     draw_devices(scratch, devices, 0.0, 0.0)
-    for step in range(400):
-        shift = step * 0.1
-        if all(abs(x + shift - x_other) >= (0.599 if other == net else 0.699)
-               or not low < channel.tracks[net][0] + 0.75 or not channel.tracks[net][0] - 0.75 < high
-               for net, x, _ in scratch.pins for other, _, x_other, low, high in block.verticals):
-            return shift
-    raise RuntimeError("no room for the upper row")
+    for net, x, _ in scratch.pins:
+        for other, _, x_other, low, high in block.verticals:
+            if (abs(x + shift - x_other) < (0.599 if other == net else 0.699)
+                    and low < channel.tracks[net][0] + 0.75 and channel.tracks[net][0] - 0.75 < high):
+                raise RuntimeError(f"the upper row's {net} at x {x + shift:.2f} meets {other}")
 
 
 # DEVICES
@@ -1068,8 +1072,9 @@ ROW2 = ["xmron", "xmrop", "xmcln", "xmclp", "xmdph", "xmdpl"]
 SPLIT = {"xmron", "xmrop", "xmcln", "xmclp"}  # shared switches, half a device on each side
 ROW3 = [("xbsp", "bootswitch")]
 GATES = [("xnd1", "integrator1_nand"), ("xnd2", "integrator1_nand"), ("xid2", "integrator1_inv")]
-SHARED = [[("xicb", "integrator1_inv"), ("xns1", "integrator1_nand"), ("xis1", "integrator1_inv")],  # side P
-          [("xirb", "integrator1_inv"), ("xns2", "integrator1_nand"), ("xis2", "integrator1_inv")]]
+SHARED = [[("xirb", "integrator1_inv"), ("xns2", "integrator1_nand"), ("xis2", "integrator1_inv")],  # side P
+          [("xicb", "integrator1_inv"), ("xns1", "integrator1_nand"), ("xis1", "integrator1_inv")]]
+SHARED_OFFSET = [0.7, 0.0]  # from the widest row 1 net outward, clear of the half's risers
 HALF_NETS = {"BN": "BX", "OUTN": "OX", "V": "VA", "VB": "VC", "INP": "IN"}  # side P's names in the half
 OTA_JOINED = ["VOCM", "P1", "P1B", "P2", "P2B", "RST", "VDD", "VSS"]
 INTEGRATOR1_PORTS = ["INP", "INN", "VREFP", "VREFN", "OUTP", "OUTN", "P1", "P1B", "P1D", "P1DB",
@@ -1098,21 +1103,18 @@ def place_leaves(cell, rising, leaves, entries, x, y, block=None, flip=False):
     return x
 
 
-def clear_start(block, leaves, entries, x, sign, low, high, channel=None):
-    """Where a group of cells beside x, on the side of the given sign, sends its Metal4 risers from
-    low to high clear of the block's Metal3 and Metal4, mirrored for side N. Drops to a channel
-    start at their own track. Risers of the same net are kept apart too, because their vias would
-    overlap in part."""
-    width = place_leaves(None, [], leaves, entries, 0.0, 0.0)
-    for step in range(2000):
-        start = x + step * 0.1 if sign > 0 else -x - step * 0.1 - width
-        spots = []
-        place_leaves(None, spots, leaves, entries, start, 0.0)
-        if all(level < 3 or abs(x_spot - sign * x_other) >= 0.699
-               or not ((channel.tracks[net][0] - 0.75 if channel else low) < other_high + 0.5 and other_low < high + 0.5)
-               for net, x_spot, _ in spots for other, level, x_other, other_low, other_high in block.verticals):
-            return start
-    raise RuntimeError("no clear place for the shared gates")
+def check_clear(block, leaves, entries, start, sign, low, high, channel=None):
+    """Refuse a group of cells at start whose Metal4 risers from low to high would meet the block's
+    Metal3 or Metal4, mirrored for side N. Drops to a channel start at their own track. Risers of
+    the same net are kept apart too, because their vias would overlap in part."""
+    spots = []
+    place_leaves(None, spots, leaves, entries, start, 0.0)
+    for net, x_spot, _ in spots:
+        for other, level, x_other, other_low, other_high in block.verticals:
+            bottom = channel.tracks[net][0] - 0.75 if channel else low
+            if level >= 3 and abs(x_spot - sign * x_other) < 0.699 and bottom < other_high + 0.5 and other_low < high + 0.5:
+                raise RuntimeError(f"a riser of {net} at x {x_spot:.2f} meets {other}")
+    return start
 
 
 def halve(values):
@@ -1181,7 +1183,8 @@ def draw_integrator1(layout, ota_cell):
     entries = [([HALF_NETS.get(net, net) for net in devices[instance][1]], name) for instance, name in GATES]
     for net, x, y in rising:
         block.vertical(net, 4, x, y, row2_y + 20.0, draw=False)
-    start = clear_start(block, leaves, entries, row2_slots[-1].right + GAP, 1, row2_y - 2.0, row2_y + 20.0)
+    # the gates stand 8.5 um clear of the last switch, where the bootstrapped switch's risers pass
+    start = check_clear(block, leaves, entries, row2_slots[-1].right + GAP + 8.5, 1, row2_y - 2.0, row2_y + 20.0)
     row2_end = place_leaves(half, rising, leaves, entries, start, row2_y - 2.0, block)
     row2_top = max([slot.top for slot in row2_slots] + [y for _, _, y in rising])
 
@@ -1216,15 +1219,13 @@ def draw_integrator1(layout, ota_cell):
     shared = []
     row1_y = channel_c.top + 2.0
     beside = max([slot.right for slot in row1_slots] + sum(channel_u.reach.values(), [])) + 4.0
-    for order in (SHARED, SHARED[::-1]):  # the narrower of the two assignments to the sides
-        placed = []
-        for sign, side in zip((1, -1), order):
-            entries = [(devices[instance][1], name) for instance, name in side]
-            height = max(leaves[name][0].dbbox().height() for _, name in side)
-            start = clear_start(block, leaves, entries, beside, sign, channel_c.bottom, row1_y + height, channel_c)
-            placed.append((entries, start, abs(place_leaves(None, [], leaves, entries, start, 0.0) - GAP if sign > 0 else start)))
-        if not shared or max(end for _, _, end in placed) < max(end for _, _, end in shared):
-            shared = placed
+    for sign, side, offset in zip((1, -1), SHARED, SHARED_OFFSET):
+        entries = [(devices[instance][1], name) for instance, name in side]
+        height = max(leaves[name][0].dbbox().height() for _, name in side)
+        width = place_leaves(None, [], leaves, entries, 0.0, 0.0)
+        start = beside + offset if sign > 0 else -beside - offset - width
+        check_clear(block, leaves, entries, start, sign, channel_c.bottom, row1_y + height, channel_c)
+        shared.append((entries, start, abs(start + width - GAP if sign > 0 else start)))
 
     # OTA straps, each joined to channel C once, beyond every row
     column = max([row2_end, row3_end, outline.right] + [end for _, _, end in shared]) + 2.0
