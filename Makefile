@@ -74,7 +74,7 @@ build/layout/ota.gds build/layout/integrator1.gds &: layout/renda.py renda/netli
 # the wiring report of the first integrator. A missed wiring budget is printed and does not stop
 # the build, because signoff/pending carries it; a report that cannot be made does.
 extracted: $(EXTRACTED)
-	python3 -m renda.wiring build/extracted/integrator1.spice build/extracted/ota.spice
+	python3 -m renda.wiring --layout build/layout build/extracted/integrator1.spice build/extracted/ota.spice
 
 # Magic's own netlists stay beside the merged ones, because signoff compares the two.
 .SECONDARY: build/extracted/ota.spice build/extracted/integrator1.spice

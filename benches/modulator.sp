@@ -20,10 +20,6 @@ Whole modulator on transistors, DC input, 16 lead-in and 256 counted clocks
 * raise chgtol, because 0.03 fC already stops the run with a timestep too small at VREFP.
 .option reltol=1e-3 trtol=10 klu
 
-* On the extracted cells some runs stopped with a timestep too small at VREFP, with or without
-* KLU, at instants that moved with any change to the reference. A 1 Tohm shunt from every node to
-* ground let them through, and at 1 pA per volt it moves no charge that the loop can see.
-.option rshunt=1e12
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1341,6 +1341,17 @@ def write_cell(cell):
     cell.write(gds)
     outline = cell.dbbox()
     write_picture(gds, os.path.join(ROOT, "doc", f"layout_{cell.name}.png"), outline)
+
+    # Magic leaves each resistor body a node of its own, so the wiring report needs their places
+    bodies = cell.begin_instances_rec()
+    with open(os.path.join(ROOT, "build", "layout", f"{cell.name}.bodies"), "w") as handle:
+        while not bodies.at_end():
+            child = bodies.inst_cell()
+            if child.name.startswith("rppd"):
+                area = (bodies.trans() * bodies.inst_trans()) * child.bbox()
+                box_ = area.to_dtype(cell.layout().dbu)
+                handle.write(f"{child.name} {box_.left:.3f} {box_.bottom:.3f} {box_.right:.3f} {box_.top:.3f}\n")
+            bodies.next()
     print(f"{cell.name}: {outline.width():.2f} x {outline.height():.2f} um, area {outline.width() * outline.height():.0f} um^2")
 
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -123,11 +124,45 @@ def rows(cell):
     return table
 
 
-def floating_rows(cell):
+def read_bodies(text):
+    """Resistor outlines written by the layout script, as (x1, y1, x2, y2) in um."""
+    bodies = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 5:
+            raise WiringError(f"cannot read body '{line}'")
+        bodies.append(tuple(float(word) for word in words[1:]))
+    return bodies
+
+
+def node_places(net):
+    """Points that Magic's name for an unnamed node can stand for. The name holds x and y with the
+    decimal point written as an underscore and n for minus, so a name of three numbers reads two ways."""
+    match = re.fullmatch(r"net_((?:n?\d+_)+n?\d+)", net)
+    if not match:
+        return []
+    numbers = match[1].split("_")
+    places = []
+    for cut in (1, 2):
+        x_part, y_part = numbers[:cut], numbers[cut:]
+        if not 1 <= len(y_part) <= 2 or (len(x_part) == 2 and x_part[1].startswith("n")) or (len(y_part) == 2 and y_part[1].startswith("n")):
+            continue
+        x, y = (float(".".join(part).replace("n", "-")) for part in (x_part, y_part))
+        places.append((x, y))
+    return places
+
+
+def floating_rows(cell, bodies=()):
+    """A node inside a resistor's outline is its body, which Magic extracts apart from the terminals."""
     found = floating(cell)
-    if not found:
-        return [(f"floating in {cell.name}", "none", None, None, None, "no net", "met")]
-    return [(f"floating in {cell.name}", net, None, None, farad, "no net", "missed") for net, farad in found.items()]
+    rows_ = []
+    for net, farad in found.items():
+        inside = any(x1 <= x <= x2 and y1 <= y <= y2 for x, y in node_places(net) for x1, y1, x2, y2 in bodies)
+        rows_.append((f"floating in {cell.name}", net, None, None, farad, "rppd body" if inside else "no net",
+                      "" if inside else "missed"))
+    if not any(line[6] for line in rows_):
+        rows_.append((f"floating in {cell.name}", "no metal", None, None, None, "no net", "met"))
+    return rows_
 
 
 # REPORT
@@ -145,14 +180,18 @@ def table_text(table):
 
 
 def main(paths):
+    layout = None
+    if paths[:1] == ["--layout"] and len(paths) > 1:
+        layout, paths = Path(paths[1]), paths[2:]
     if not paths:
-        print("usage: python3 -m renda.wiring INTEGRATOR [CELL ...]", file=sys.stderr)
+        print("usage: python3 -m renda.wiring [--layout FOLDER] INTEGRATOR [CELL ...]", file=sys.stderr)
         return 2
     try:
         cells = [read_cell(Path(path).read_text()) for path in paths]
         table = rows(cells[0])
         for cell in cells:
-            table += floating_rows(cell)
+            bodies = read_bodies((layout / f"{cell.name}.bodies").read_text()) if layout else ()
+            table += floating_rows(cell, bodies)
     except (OSError, NetlistError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

@@ -75,3 +75,24 @@ def test_open_subcircuit_fails(tmp_path):
     path = tmp_path / "integrator1.spice"
     path.write_text(CASE.read_text().replace(".ends integrator1", ""))
     assert wiring.main([str(path)]) == 1
+
+
+# RESISTOR BODIES
+
+def test_node_name_reads_both_ways():
+    assert wiring.node_places("net_n158_73_69") == [(-158.0, 73.69), (-158.73, 69.0)]
+    assert wiring.node_places("net_342_03_265_4") == [(342.03, 265.4)]
+    assert wiring.node_places("stray") == []
+
+
+def test_node_inside_a_resistor_is_its_body():
+    named = wiring.Cell("integrator1", set(), [("net_n158_73_69", "vss", 3.5e-15)],
+                        [("capacitor", ("net_n158_73_69", "vss"))])
+    body = wiring.floating_rows(named, [(-158.93, 68.39, -158.03, 96.61)])
+    assert [line[5:] for line in body] == [("rppd body", ""), ("no net", "met")]
+    loose = wiring.floating_rows(named, [(0.0, 0.0, 1.0, 1.0)])
+    assert [line[5:] for line in loose] == [("no net", "missed")]
+
+
+def test_missing_bodies_file_fails(tmp_path):
+    assert wiring.main(["--layout", str(tmp_path), str(CASE)]) == 1
