@@ -20,7 +20,6 @@ Whole modulator on transistors, DC input, 16 lead-in and 256 counted clocks
 * raise chgtol, because 0.03 fC already stops the run with a timestep too small at VREFP.
 .option reltol=1e-3 trtol=10 klu
 
-
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vrefp refp 0 {vref}
