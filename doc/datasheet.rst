@@ -423,7 +423,8 @@ The limit is 0.05% within 22 ns, which the drawn integrator misses.
 
 .. image:: layout_integrator1.png
 
-The drawn first integrator (759.2 x 309.1 um) with the ``ota`` cell placed in it.
+The drawn first integrator (319.0 x 325.5 um): two mirrored halves of capacitors and switches
+about the ``ota`` cell, which is itself two mirrored halves.
 
 Known limits
 ------------
@@ -431,22 +432,20 @@ Known limits
 These rows are not met. Each is listed in ``signoff/pending`` with its best figure, and
 ``doc/failures.rst`` holds every attempt.
 
-- Stage-one settling on the drawn first integrator (22.9 ns at tt to 33.8 ns at ss_hot against
-  22 ns) and the P1 error at X (1.48 mV at ss_hot against 0.1 mV). Its OTA input X carries 204 to
-  240 fF of wiring from a long bus. The schematic settles in 10.1 to 20.4 ns. A compact floor plan
-  with the OTA beside the Coff units is the next layout.
-- The output common mode 15 ns into the settling step (8.1 mV at ss_cold on the schematic against
-  5 mV).
-- Stage-one offset before calibration (3-sigma band -3.61 to 9.80 mV against 1 mV). The two sides
-  of the drawn integrator are not mirror images, which leaves a systematic offset of about 3 mV.
-  Calibration removes it from the words, but the specification limits the offset before
-  calibration.
-- Thermal-noise SNR (72.0 dB at ff_hot to 78.0 dB at ss_cold on the drawn cells against 80 dB),
-  now with the S/F node's parasitic in the weight on X. The switches sit at or below kT/Cs, and the
-  NMOS boosters give about half to three quarters of each phase's noise at the folding nodes.
+- The P1 error at X on the drawn first integrator (0.240 mV at ss_hot against 0.1 mV, 0.033 mV on
+  the schematic). X and its neighbours match between the two sides, and no single group of
+  parasitics explains it.
+- The output common mode 15 ns into the settling step (11.7 mV at ss_cold on the drawn cells
+  against 5 mV).
+- Thermal-noise SNR (74.8 dB at ff_hot to 79.1 dB at ss_cold on the drawn cells against 80 dB),
+  with the S/F node's parasitic in the weight on X. The switches sit at or below kT/Cs, and the
+  NMOS boosters give about half of the P1 noise at the folding nodes.
 - The booster loops: phase margin 56.0 degrees at ff_hot on the stage-two PMOS booster, crossover
-  at 0.92 to 0.98 times the main loop's against 1.2, and a static folding-node error of 14.1 mV at
-  ff_hot against 5 mV.
+  at 0.72 to 0.77 times the main loop's against 1.2, and a static folding-node error of 14.0 mV at
+  ff_hot against 5 mV. The redrawn OTA carries less wiring, so its main loops got faster than the
+  boosters.
+- The S/F wiring of the first integrator (108.6 fF a side against 100 fF), its area (0.104 mm^2
+  against an aim of 0.06 mm^2) and the length of the layout script.
 - The SNDR stretch goal of 74 dB and the offset stretch goal of 0.5 mV.
 
 The figures in this list are from single ``signoff sim`` runs on commit 7ebcb04 and the commits

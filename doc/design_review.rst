@@ -223,13 +223,18 @@ cells are named, and ``signoff/pending`` holds the rows still missed.
        drawn alike at X, S and K.
      - blocks int1_offset
      - Two mirrored halves with X, S and K matched within 1 fF.
-     - Not built yet. ``offset`` at tt, 30 samples (still open).
+     - Built: one half of ``integrator1`` and of ``ota`` drawn once and placed again mirrored. The
+       wiring report of ``make extracted`` reads X 34.4 and 34.8 fF, and S and K matched within
+       0.05 fF. ``offset`` at tt reads 0.106 mV with no mismatch and -0.57 to 0.81 mV over 30 samples
+       (met, single runs on the mirrored cells).
    * - R24
      - The drawn integrator carries 204 to 240 fF of wiring on X from a long bus, with X and S on the
        bottom plates, and the layout script is a general placer and router.
      - blocks int1_settle and int1_x_error extracted
      - A hand-planned script with the OTA on the symmetry axis and each half's capacitors beside it.
-     - Not built yet. ``settle`` of ``signoff/integrator1.toml`` at every corner (still open).
+     - Built, with every group at planned offsets and no search. ``settle`` reads 9.9 to 21.5 ns at
+       every corner (met). int1_x_error stays open at ss_hot (0.240 mV), the S/F wiring is 8.6 fF over
+       its budget, and the script (1,370 lines) and the cell (0.104 mm^2) are larger than aimed at.
    * - R25
      - At ss_cold stage one settled in 23.5 ns on the schematic, with a tail that was taken to follow
        the output common mode.
@@ -243,10 +248,14 @@ cells are named, and ``signoff/pending`` holds the rows still missed.
      - RBP takes 22.6 fF from OUTP and 12.8 fF from XP against under 1 fF from side N.
      - adds to R23
      - The bias resistors and their tracks behind a VSS shield, off the signal routing.
-     - Not built yet, as R23.
+     - Built: RBP and RBN sit left of side N and run between VSS straps. The extracted cell gives RBP
+       0.12 fF to each output and nothing to XP or XN, and RBN 0.68 fF to each output.
    * - R27
      - Two pieces of metal connect to no device, and the modulator bench shunts every node with
        1 TOhm to keep the solver going.
      - hides a layout fault
      - Remove them in the redrawn cell, then the shunt.
-     - Not built yet. ``modulator`` at every corner without the shunt.
+     - The two nodes are the rppd bodies of RBP and RBN, which Magic extracts as nodes of their own,
+       not metal. The wiring report lists every capacitance-only node and tells a resistor body from
+       stray metal by the layout's resistor outlines. The shunt is removed, and ``modulator`` runs at
+       every corner without it in CI.

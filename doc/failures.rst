@@ -160,6 +160,16 @@ Modulator stopped at VREFP on the extracted cells
       their end), and in the clean-clone CI run of 34c2e4b all twelve runs completed. The counts stayed within one of the ideal (65, 127 to
       128 and 191 ones), and the two agreement figures read 0 to 0.39%. The floating metal is still
       in the layout and is to be removed at the next layout pass.
+   #. In the clean-clone CI run of 7ebcb04 the run at ss_cold and vind = -0.5 V stopped again, at
+      13.2 us, with the shunt in place. Copies of that run on the same cells completed without the
+      shunt (65 ones, 1198 CPU-seconds) and with trapezoidal integration in place of Gear (65 ones,
+      903 CPU-seconds). 2 pF on each reference pin stopped it at 0.16 us with KLU, Gear and
+      reltol 1e-3, and each of dropping KLU, trapezoidal integration or the default reltol took that
+      copy past 0.6 us. The two "pieces of metal" were the rppd bodies of RBP and RBN, which Magic
+      extracts as nodes of their own (GatPoly under the resistor marker, found by probing the GDS at
+      the nodes' coordinates), so no metal was floating. The shunt is removed. On the first mirrored
+      cells the three runs at ss_cold completed without it (64, 127 and 192 ones), and the twelve
+      runs of CI are the check at every corner.
 
 A circuit fault that the model catches
    The second planted circuit fault must make a model row fail. The model takes its gain, swing,

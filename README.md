@@ -138,13 +138,21 @@ stays out of reach and is not met.
 
 ## Layout
 
-`make layout` runs `layout/renda.py`, which places the kit's PCells one at a time and writes
-`build/layout/ota.gds` and `build/layout/integrator1.gds`. The GDS files are built, never committed.
+`make layout` runs `layout/renda.py`, which draws both cells from the kit's PCells at planned
+coordinates and writes `build/layout/ota.gds` and `build/layout/integrator1.gds`. Each cell is one
+half drawn once and placed again mirrored about its axis, so the two sides have exactly the same
+geometry, and only straps on the axis tell side P from side N. Device sizes and unit counts are read
+from the schematics, so LVS follows the circuit. The script places nothing by search: where a group
+must clear the risers of another, its offset is written down and checked. The GDS files are built,
+never committed.
 
 | Cell | Size | Contents |
 |---|---|---|
-| `ota` | 256.2 x 121.7 um (31,180 um²) | OTA, four boosters, bias and CMFB. Input pair ABBA, sinks, top sources and cascodes interdigitated |
-| `integrator1` | 759.2 x 309.1 um (234,680 um²) | `ota` placed, two bootstrapped switches in isolated p-wells, every other switch, the gates, and 84 units of 0.2 pF in common centroid inside a ring of 42 dummies. Each side's tracks are grouped, with a VSS shield between the sides |
+| `ota` | 129.3 x 143.8 um (18,584 um²) | Input pair ABBA on the axis, sinks and top sources interdigitated so that each device's centroid is on the axis, tail in two halves, each side's cascodes, boosters and CMFB in its own half, bias on the axis, the four 2 pF decoupling capacitors as a 2 x 2 block below. Inputs and outputs leave the top on Metal3, every other port is a Metal4 strap across the cell |
+| `integrator1` | 319.0 x 325.5 um (103,806 um²) | `ota` on the axis. Each half holds its 42 units of 0.2 pF in 6 rows of 7 columns (Coff nearest the axis, then Cls, Cf, Cs in the middle column with Cf around it) inside a ring of VSS dummies, with X, S, K and F on the top plates. Under the array, one switch row for X, K, S, F and L, one for the DAC, reset and CAL switches, and the bootstrapped switch beside the OTA in its isolated p-wells. RBP and RBN sit left of side N between VSS straps |
+
+The area aim of 0.06 mm² for `integrator1` and the aim of a script of 300 to 400 lines (it has
+1,370) are not met, and both are open in `signoff/pending`.
 
 ![ota](doc/layout_ota.png)
 
@@ -176,28 +184,30 @@ figures as below.
 `make extracted` then prints the wiring report of the first integrator (`renda/wiring.py`). It sums
 the extracted capacitors on X, S, F and K of each side, and on the S/F node that joins in P2, splits
 each sum into capacitance to VSS and coupling, and judges it against the wiring budgets of the
-architecture's floor plan. It also lists every net of either cell that reaches no device, only
-capacitors. A missed budget is printed and listed in `signoff/pending` but does not stop the build,
-while a missing file, net or unreadable line does. On the current layout it reads:
+architecture's floor plan. It also lists every node of either cell that reaches no device, only
+capacitors. A node inside a resistor's outline, which the layout script writes beside the GDS, is
+that resistor's body, which Magic extracts as a node of its own; any other such node is floating
+metal and is printed as missed. A missed budget is printed and listed in `signoff/pending` but does
+not stop the build, while a missing file, net or unreadable line does. On the layout of 87cdd54 it
+reads:
 
-| Node | Side P | Side N | P - N |
-|---|---|---|---|
-| X | 204.5 fF | 239.9 fF | -35.4 fF |
-| S | 186.1 fF | 229.4 fF | -43.3 fF |
-| F | 297.1 fF | 333.3 fF | -36.2 fF |
-| K | 168.4 fF | 199.4 fF | -31.0 fF |
-| S/F | 405.2 fF | 475.5 fF | -70.3 fF |
+| Node | Side P | Side N | P - N | Budget |
+|---|---|---|---|---|
+| X | 34.4 fF | 34.8 fF | -0.4 fF | 50 fF a side, matched within 1 fF (met) |
+| S | 54.4 fF | 54.4 fF | -0.04 fF | matched within 1 fF (met) |
+| F | 76.1 fF | 76.1 fF | 0 fF | |
+| K | 25.4 fF | 25.4 fF | 0 fF | matched within 1 fF (met) |
+| S/F | 108.6 fF | 108.6 fF | -0.04 fF | 100 fF a side (missed) |
 
-Two nets of `integrator1` reach no device (3.70 and 3.76 fF of wiring), and `ota` has none.
+Of the S/F figure, 36 fF is F to OUTP at the rims of the Cf units and 23 fF is S to VSS under the
+Coff bottom plates. The two capacitance-only nodes of `integrator1` are the bodies of RBP and RBN,
+and neither cell has floating metal.
 
 The `ota_ac` differential loops use the whole `ota` cell, so they are extracted; its common-mode,
 booster and swing copies are built from the OTA's subcircuits and stay on the schematic. The
 `noise` bench prints each device group's share of its two readouts in place of the OTA's noise
 factor, whose schematic copy reached its operating point only through ngspice's transient fallback
-at ss_cold. The drawn
-`integrator1` still settles slowly (27.0 to 36.9 ns), and its two sides are not drawn alike, which
-gives a systematic offset of about 4 mV. Both are open in `signoff/pending` and described in
-`doc/failures.rst`.
+at ss_cold.
 
 ## Logic
 
