@@ -26,14 +26,9 @@ LABEL = 25  # datatype of a net label on a metal
 LEVEL_OF = {number: level for level, (number, _) in METAL.items()}
 
 GRID = 0.005
-PITCH = 0.6  # terminal wires leaving an OTA device
-TRACK = 1.0  # bus and channel pitch
 SUPPLY_WIDTH = 2.0
-GAP = 1.6  # between device slots on a sheet
-HEAVY = {"xcore.xmain.tail", "xcore.fn", "xcore.fp", "xcore.tn", "xcore.tp", "OUTP", "OUTN"}
+GAP = 1.6  # between devices in a row
 SUPPLY = {"VDD", "VSS"}
-QUIET = {"INP", "INN", "OUTP", "OUTN", "CMC", "xcore.fn", "xcore.fp", "xcore.tn", "xcore.tp",
-         "xcore.gn1", "xcore.gn2", "xcore.gp1", "xcore.gp2", "VBN", "xcore.vbp"}  # tracks kept apart from their neighbours
 
 
 def snap(value):
@@ -84,15 +79,6 @@ def via_stack(cell, x, y, bottom, top):
 def via(cell, level, x, y):
     """A bare via where a wire meets a track."""
     box(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via_row(cell, x1, x2, y, bottom, top):
-    """A row of stacked vias along a rail."""
-    count = int((x2 - x1 - 0.4) / 0.6) + 1
-    for index in range(count):
-        x = x1 + 0.2 + 0.095 + index * 0.6
-        for level in range(bottom, top):
-            via(cell, level, x, y)
 
 
 def label(cell, level, text, x, y):
