@@ -434,3 +434,49 @@ Mirrored first integrator on the mirrored OTA
    where both switch exits climb side by side past the OTA, but that coupling is common to both
    sides. A copy with no wiring at all was refused by signoff, because it holds under half of
    Magic's capacitance, so the cause is still open.
+
+X error at ss_hot and the bootstrapped switch
+   The X error of the mirrored cells is a late P1 settling, not a static charge error. On the
+   schematic and on the extracted cells, X between the two signs of the step decays with the same
+   time constant of about 2 ns, but on the extracted cells the whole event starts about 4 ns later,
+   so the reading 24.5 ns after the CLK edge sits on a tail about e^2 higher. The delay comes from
+   the input switch. BP reaches the input level about 9 ns after the edge on the schematic and
+   about 14 ns after it on the extracted cells, because the bootstrapped switch turns on later and
+   with less gate drive:
+
+   - SAMP rises about 1.3 ns later. It carries 125 fF of wiring (33 fF to SAMPB on the adjacent
+     tracks of channel C, 26 fF to each of INP and INN where the IN and CK exits climb side by side,
+     24 fF to VSS), and SAMPB carries 150 fF, both driven by the minimum gates of the shared group.
+   - The gate of the main switch first reaches 0.90 V against 0.99 V on the schematic, because GATE
+     and TOP carry about 17 fF to the supplies and MID against the 0.2 pF boost capacitor, and BOT
+     ramps about twice as slowly under its own 25 fF. At ss_hot the main switch has little overdrive
+     left, so it slews BP at about 0.15 V/ns instead of 0.25 V/ns.
+
+   We stripped parasitic capacitors from a copy of the extracted netlist and ran the deck that
+   signoff wrote directly in ngspice, with signoff's own start-up file. All figures are
+   ``int1_step`` at ss_hot:
+
+   ===========================================================  ===============
+   netlist                                                       x_error_mv
+   ===========================================================  ===============
+   schematic                                                     0.033
+   extracted cells                                               0.240
+   without every capacitor on SAMP and SAMPB (242 fF)            0.137
+   without every capacitor on the switches' own nets (134 fF)    0.058
+   without those on GATE and TOP only (61 fF)                    0.113
+   without those of GATE and TOP to VDD and VSS only (28 fF)     0.146
+   without both groups above (370 fF)                            0.034
+   ===========================================================  ===============
+
+   The two groups together account for the whole excess. The earlier tracing moved it by at most
+   0.04 mV through X, S, K, F, L and BP, and not at all through the OTA's own wiring.
+
+   Two changes to the drawing were measured and then taken back, because neither closes the row.
+   Putting GATE between BOT and TOP in the switch's own channel and swapping the OUT and VDD exits
+   cut GATE to VDD from 3.4 to 1.3 fF and BP to SAMPB from 22.3 to 4.4 fF, but left SAMP and SAMPB
+   as loaded as before and read 0.254 mV. Moving SAMP below IN in channel C, so that it no longer
+   runs beside SAMPB, cut SAMP to SAMPB from 32.7 to 12.0 fF and read 0.229 mV. DRC and LVS were
+   not run on either. The best a rerouting can reach is bounded by the stripped copies above, and
+   even an ideal cut of the switches' own wiring leaves 0.058 mV with SAMP unchanged, so the
+   remaining cause lies with the drive of the bootstrapped switch (the SAMP and SAMPB gates and the
+   switch's margin at ss_hot) rather than with a single wire. The circuit was not changed.
