@@ -435,20 +435,6 @@ Mirrored first integrator on the mirrored OTA
    sides. A copy with no wiring at all was refused by signoff, because it holds under half of
    Magic's capacitance, so the cause is still open.
 
-<<<<<<< HEAD
-Mirrored cells in the clean-clone CI run of 87cdd54
-   The modulator ran its twelve points without the node shunt, and every one completed. Two rows
-   that the earlier cuts met were missed on the final drawing:
-
-   - ``settle`` at ss_cold reads 22.02 ns against 22 ns (21.5 ns on the cut measured before the
-     OTA's CMFB capacitors moved beside its decoupling block), with the output common mode 12.8 mV
-     off 15 ns into P2. The common-mode tail of R25 still sets the slow corner.
-   - ``cal_cm`` at ss_cold reads a tail Vsd of 0.180 V against 0.2 V, with X's common mode at
-     0.300 V. The schematic reads 0.195 V, both now and before the redraw, and the old drawing read
-     0.200 V, so the row was met by a hair on a drawing whose parasitics held X about 23 mV lower.
-     The bench reads the first clock after the lead-in, while X's common mode is still falling
-     (the deck notes about 0.215 V ten clocks later). No attempt has been made on this row yet.
-=======
 X error at ss_hot and the bootstrapped switch
    The X error of the mirrored cells is a late P1 settling, not a static charge error. On the
    schematic and on the extracted cells, X between the two signs of the step decays with the same
@@ -494,4 +480,15 @@ X error at ss_hot and the bootstrapped switch
    even an ideal cut of the switches' own wiring leaves 0.058 mV with SAMP unchanged, so the
    remaining cause lies with the drive of the bootstrapped switch (the SAMP and SAMPB gates and the
    switch's margin at ss_hot) rather than with a single wire. The circuit was not changed.
->>>>>>> xerr
+Mirrored cells in the clean-clone CI run of 87cdd54
+   The modulator ran its twelve points without the node shunt, and every one completed. Two rows
+   that the earlier cuts met were missed on the final drawing:
+
+   - ``settle`` at ss_cold reads 22.02 ns against 22 ns (21.5 ns on the cut measured before the
+     OTA's CMFB capacitors moved beside its decoupling block), with the output common mode 12.8 mV
+     off 15 ns into P2. The common-mode tail of R25 still sets the slow corner.
+   - ``cal_cm`` at ss_cold reads a tail Vsd of 0.180 V against 0.2 V, with X's common mode at
+     0.300 V. The schematic reads 0.195 V, both now and before the redraw, and the old drawing read
+     0.200 V, so the row was met by a hair on a drawing whose parasitics held X about 23 mV lower.
+     The bench reads the first clock after the lead-in, while X's common mode is still falling
+     (the deck notes about 0.215 V ten clocks later). No attempt has been made on this row yet.
