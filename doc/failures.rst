@@ -480,6 +480,7 @@ X error at ss_hot and the bootstrapped switch
    even an ideal cut of the switches' own wiring leaves 0.058 mV with SAMP unchanged, so the
    remaining cause lies with the drive of the bootstrapped switch (the SAMP and SAMPB gates and the
    switch's margin at ss_hot) rather than with a single wire. The circuit was not changed.
+
 Mirrored cells in the clean-clone CI run of 87cdd54
    The modulator ran its twelve points without the node shunt, and every one completed. Two rows
    that the earlier cuts met were missed on the final drawing:
