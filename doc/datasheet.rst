@@ -268,16 +268,16 @@ real-number model with that corner's block parameters, which are themselves simu
      - 0
      - model, ``model``
    * - Thermal-noise SNR, -6 dBFS (an estimate from .noise)
-     - 74.3
-     - 77.3
-     - 80.0
+     - 74.8
+     - 76.9
+     - 79.1
      - dB
      - >= 80
      - extracted, ``noise`` (open)
    * - Ones-density error over 256 clocks, vind = -0.5, 0, 0.5 V
      - 0
-     - 0 to 1.56
-     - 1.56
+     - 0 to 0.78
+     - 0.78
      - %
      - <= 2
      - extracted, ``modulator``
@@ -289,37 +289,37 @@ real-number model with that corner's block parameters, which are themselves simu
      - <= 1
      - model and extracted, ``modulator``
    * - First and second integrator peak output
-     - 0.506 / 0.342
-     - 0.511 / 0.361
-     - 0.522 / 0.379
+     - 0.201 / 0.248
+     -
+     - 0.521 / 0.367
      - V
      - <= 0.6
      - extracted, ``modulator``
    * - Power while converting, tt
      -
-     - 1.83
+     - 1.81
      -
      - mW
      - <= 2
      - extracted, ``modulator``
    * - Stage-one offset before calibration, 3 sigma about the mean, 30 samples at tt
-     - -3.61
+     - -0.39
      -
-     - 9.80
+     - 0.54
      - mV
      - +-1
-     - extracted, ``offset`` (open)
+     - extracted, ``offset``
    * - Stage-one full-scale settling to 0.05%
-     - 26.4
-     - 26.7
-     - 36.3
+     - 10.0
+     - 12.7
+     - 22.02
      - ns
      - <= 22
      - extracted, ``settle`` (open)
    * - X less the offset at the end of P1 after a 1.5 V step
-     - 0.001
-     - 0.001
-     - 1.43
+     - 0.0008
+     - 0.0009
+     - 0.240
      - mV
      - <= 0.1
      - extracted, ``int1_step`` (open)
@@ -352,9 +352,9 @@ real-number model with that corner's block parameters, which are themselves simu
      - <= 200
      - extracted, ``ota_ac``
    * - Slowest booster loop, phase margin and crossover over the main loop's
-     - 55.9 / 0.88
-     - 60.2 / 0.90
-     - 65.8 / 0.91
+     - 56.0 / 0.72
+     - 61.8 / 0.75
+     - 66.9 / 0.77
      - deg, ratio
      - >= 60, >= 1.2
      - schematic booster copies in the extracted loop, ``ota_ac`` (open)
@@ -448,9 +448,9 @@ These rows are not met. Each is listed in ``signoff/pending`` with its best figu
   against an aim of 0.06 mm^2) and the length of the layout script.
 - The SNDR stretch goal of 74 dB and the offset stretch goal of 0.5 mV.
 
-The figures in this list are from single ``signoff sim`` runs on commit 7ebcb04 and the commits
-just before it. The other figures of this datasheet are from the clean-clone CI run of 34c2e4b,
-before the sink split, the lifted VRN and the corrected noise weight.
+The figures in this list, and the rows for noise, density, agreement, swing, power, offset,
+settling, the X error and the boosters, are from the clean-clone CI run of 29144a5 on the mirrored
+cells. The other figures of this datasheet are from the clean-clone CI run of 34c2e4b.
 
 The model's thermal noise is an estimate from ``.noise`` with the switches held, not a transient
 noise run. The model takes the OTA's swing from a schematic copy of the OTA core, because that copy is built

@@ -28,7 +28,7 @@ INP,INN --->| integrator1 |--->| integrator2 |--->| comparator |------->| sinc3 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 34c2e4b unless a row names 7ebcb04, in which `ota` and `integrator1`
+Every figure below is from the clean-clone CI run of commit 29144a5, in which `ota` and `integrator1`
 are simulated from their drawn layout with capacitance-only extraction (extracted) and the other
 blocks from their schematics with junction areas and estimated wire loads. The model rows are the
 real-number model with each corner's block parameters, themselves simulated extracted. The corners
@@ -38,28 +38,29 @@ The full table, with every corner, is in `build/signoff/renda/spec/table.md` aft
 
 | Figure | Limit | Result | Corner | Netlist, bench |
 |---|---|---|---|---|
-| Model SNDR, -6 dBFS, full-precision words after calibration | at least 70 dB (stretch 74) | 72.4 to 73.7 dB, 2.4 dB of margin at ff_hot (CI of 7ebcb04, with the corrected noise weight) | all four | model, `model` |
-| Model SNDR on 12-bit words | | 66.7 to 67.1 dB | all four | model, `model` |
-| Model offset after calibration, 1 mV of either sign | at most 1 LSB | 0.033 to 0.035 LSB | all four | model, `model` |
+| Model SNDR, -6 dBFS, full-precision words after calibration | at least 70 dB (stretch 74) | 72.9 to 73.9 dB, 2.9 dB of margin at ff_hot | all four | model, `model` |
+| Model SNDR on 12-bit words | | 66.7 to 67.0 dB | all four | model, `model` |
+| Model offset after calibration, 1 mV of either sign | at most 1 LSB | 0.032 to 0.036 LSB | all four | model, `model` |
 | Model sinc3 words against the numpy sinc3 | 0 | 0 | all four | model, `model` |
-| Model against transistors, ones in 256 clocks | at most 1% of the clocks | 0 to 0.39% in eleven runs; ss_cold at -0.5 V gave no value (open) (CI of 7ebcb04) | all four, three inputs | extracted and model, `modulator` |
-| Ones-density error at vind = -0.5, 0, 0.5 V | at most 2% | 0 to 1.56% in eleven runs; ss_cold at -0.5 V gave no value (open) (CI of 7ebcb04) | all four | extracted, `modulator` |
-| First and second integrator swing | at most 0.6 V | 0.506 to 0.522 V, 0.342 to 0.379 V | all four | extracted, `modulator` |
-| Power while converting | at most 2 mW | 1.829 to 1.833 mW (CI of 7ebcb04) | tt | extracted, `modulator` |
-| OTA gain, stage-one and stage-two load | at least 50 dB | 61.2 to 67.8 dB, 66.0 to 75.1 dB | all four | extracted, `ota_ac` |
-| OTA phase margin, stage one and stage two | at least 60 deg | 81.7 to 85.0 deg, 88.8 to 92.3 deg | all four | extracted, `ota_ac` |
-| OTA swing at 40 dB gain | at least 0.6 V | 0.738 to 0.978 V | all four | schematic copy of the OTA core, `ota_ac` |
-| Offset-storage and common-mode loop margins | at least 45 deg | 72.5 to 78.7 deg, 74.7 to 77.6 deg | all four | extracted, `ota_ac` |
-| OTA input capacitance at X | at most 200 fF | 69.1 to 73.1 fF | all four | extracted, `ota_ac` |
-| Booster loop phase margin, worst of four | at least 60 deg | 55.9 deg (ff_hot, open), 60.2 to 65.8 deg | all four | booster copies in the extracted loop, `ota_ac` |
-| Slowest booster over the main crossover | at least 1.2 | 0.88 to 0.91 (open) | all four | as above, `ota_ac` |
-| Folding nodes after a supply ramp | at most 5 mV | 13.7 mV at ff_hot (open), 2.6 mV at ss_cold | ss_cold, ff_hot | extracted, `ota_start` |
-| Full-scale step, settling to 0.05% | at most 22 ns | 22.9 to 33.8 ns extracted (open); 10.1 to 20.4 ns on the schematic (single runs) (CI of 7ebcb04) | all four | extracted, `settle` |
-| Thermal-noise SNR, -6 dBFS (estimate from .noise, weight on X with the S/F parasitic) | at least 80 dB | 73.4 to 78.0 dB (open) (CI of 7ebcb04) | all four | extracted, `noise` |
-| Stage-one output at the end of P1 after a 1.5 V step | at most 50 mV | 6.9 to 9.8 mV | all four | extracted, `int1_step` |
-| X less the offset after that step | at most 0.1 mV | 0.001 to 1.43 mV (open at ss_cold and ss_hot) | all four | extracted, `int1_step` |
-| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.204 V, 0.275 V | ss_cold | extracted, `cal_cm` |
-| Stage-one offset, 30 mismatch samples, 3 sigma about the mean | within 1 mV (stretch 0.5) | -3.61 to 9.80 mV (open) | tt | extracted, `offset` |
+| Model against transistors, ones in 256 clocks | at most 1% of the clocks | 0 to 0.39% | all four, three inputs | extracted and model, `modulator` |
+| Ones-density error at vind = -0.5, 0, 0.5 V | at most 2% | 0 to 0.78% | all four | extracted, `modulator` |
+| First and second integrator swing | at most 0.6 V | 0.201 to 0.521 V, 0.248 to 0.367 V | all four | extracted, `modulator` |
+| Power while converting | at most 2 mW | 1.804 to 1.807 mW | tt | extracted, `modulator` |
+| OTA gain, stage-one and stage-two load | at least 50 dB | 62.6 to 67.4 dB, 66.9 to 74.8 dB | all four | extracted, `ota_ac` |
+| OTA phase margin, stage one and stage two | at least 60 deg | 83.7 to 86.6 deg, 79.6 to 84.0 deg | all four | extracted, `ota_ac` |
+| OTA swing at 40 dB gain | at least 0.6 V | 0.677 to 0.941 V | all four | schematic copy of the OTA core, `ota_ac` |
+| Offset-storage and common-mode loop margins | at least 45 deg | 73.3 to 80.9 deg, 71.5 to 78.2 deg | all four | extracted, `ota_ac` |
+| OTA input capacitance at X | at most 200 fF | 43.0 to 46.3 fF | all four | extracted, `ota_ac` |
+| Booster loop phase margin, worst of four | at least 60 deg | 56.0 deg (ff_hot, open), up to 66.9 deg | all four | booster copies in the extracted loop, `ota_ac` |
+| Slowest booster over the main crossover | at least 1.2 | 0.72 to 0.77 (open) | all four | as above, `ota_ac` |
+| Folding nodes after a supply ramp | at most 5 mV | 14.0 mV at ff_hot (open), 4.9 mV at ss_cold | ss_cold, ff_hot | extracted, `ota_start` |
+| Full-scale step, settling to 0.05% | at most 22 ns | 10.0 to 22.02 ns, 0.02 ns over at ss_cold (open) | all four | extracted, `settle` |
+| Output common mode 15 ns into that step (project row) | at most 5 mV | 0.96 to 12.8 mV (open at ss_cold) | all four | extracted, `settle` |
+| Thermal-noise SNR, -6 dBFS (estimate from .noise, weight on X with the S/F parasitic) | at least 80 dB | 74.8 to 79.1 dB (open) | all four | extracted, `noise` |
+| Stage-one output at the end of P1 after a 1.5 V step | at most 50 mV | 0.24 to 0.54 mV | all four | extracted, `int1_step` |
+| X less the offset after that step | at most 0.1 mV | 0.0008 to 0.240 mV (open at ss_hot) | all four | extracted, `int1_step` |
+| OTA tail Vsd and X common mode in CAL | at least 0.2 V, at most 0.35 V | 0.180 V (open), 0.300 V | ss_cold | extracted, `cal_cm` |
+| Stage-one offset, 30 mismatch samples, 3 sigma about the mean | within 1 mV (stretch 0.5) | -0.39 to 0.54 mV | tt | extracted, `offset` |
 | Bias start-up after VDD passes 90% | at most 10 us | 0 to 0.28 us | all four | schematic, `startup` |
 | Comparator decision on 1 mV | at most 5 ns | 0.36 to 1.03 ns | all four | schematic, `comparator` |
 | Clock non-overlap and bottom-plate delay | at least 0.5 ns each | 0.65 to 1.19 ns, 0.68 to 1.20 ns | all four | schematic, `clocks` |
@@ -80,7 +81,7 @@ a shared 8-core machine, so each figure may be about 20% off. Runs on the same d
 
 | Bench | CPU seconds a run |
 |---|---|
-| `modulator` | transistor deck 1065 to 1205 on the schematic and 1156 extracted (tt, vind = 0.5 V); the command bench adds the gain deck and the model, about 20 s, since the settling deck was left out |
+| `modulator` | transistor deck 1199 to 1291 extracted on the mirrored cells (the twelve runs of the CI run of 29144a5, 8 cores busy); the command bench adds the gain deck and the model, about 20 s |
 | `offset`, one sample | 79 to 83 (schematic), about 75 (extracted) |
 | `model` | about 105 to 110 extracted on commit 7ebcb04 (gain deck 4 to 5, settling deck 54 to 59, `noise` deck 29 to 32, model runs 15) |
 | `int1_step` | 58 to 61 |
@@ -126,13 +127,11 @@ The modulator's bit sequence parts from the earlier one after some clocks with a
 numerics, because the first decisions after reset are made on a few millivolts at x2. The counts and
 swings stayed within their allowances, but int1_swing moves with the sequence.
 
-`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 7ebcb04 (empty
-HOME, 8 cores) took 49 min 38 s of wall time and 350.1 CPU-minutes, inside the 60-minute limit and
-above the aim of 240 CPU-minutes. The modulator rows now come first in the row order, and the
-agreement model no longer runs the settling deck. That run ended SIGNOFF FAIL on one point alone: the
-modulator at ss_cold and vind = -0.5 V stopped with a timestep too small at VREFP at 13.2 us of
-14.1 us, so density, int1_swing, int2_swing and model_agreement had no value there. Those four rows
-are listed in `signoff/pending` with that reason, and the other eleven modulator runs met every row.
+`.ci/run` prints its own wall and CPU time on its last line. The clean-clone CI run of 29144a5 (empty
+HOME, 8 cores) took 48 min 46 s of wall time and 350.0 CPU-minutes, inside the 60-minute limit and
+above the aim of 240 CPU-minutes. It ended SIGNOFF OPEN for `renda`, with every failed row listed in
+`signoff/pending`, and SIGNOFF PASS for `ota` and `integrator1`. All twelve modulator runs completed
+without the node shunt that the bench carried before the redraw.
 A 2-core machine needs at least 115 minutes for the twelve modulator decks alone, so CI on 2 cores
 stays out of reach and is not met.
 
