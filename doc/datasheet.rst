@@ -45,10 +45,13 @@ The analog part:
      - Function
    * - INP, INN
      - in
-     - differential input, each pin 0 to 1.0 V about 0.5 V
+     - differential input, each pin 0 to 1.0 V about 0.5 V. Each pin samples 1 pF every clock.
+       The figures hold for a source of 100 Ω a pin, and a high-impedance source, such as a
+       resistive divider, must be buffered.
    * - VREFP, VREFN
      - in
-     - reference, 1.0 V and 0 V, from outside the block
+     - reference, 1.0 V and 0 V, from outside the block. The figures hold for a source of 20 Ω a
+       pin.
    * - CLK
      - in
      - 20 MHz clock, CLK high is P1

@@ -346,8 +346,8 @@ which installs what is missing and runs `make test`.
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | in | differential input, 0 to 1.0 V each |
-| VREFP, VREFN | in | reference, 1.0 V and 0 V |
+| INP, INN | in | differential input, 0 to 1.0 V each. Each pin samples 1 pF every clock. The figures hold for a source of 100 Ω a pin, and a high-impedance source, such as a resistive divider, must be buffered |
+| VREFP, VREFN | in | reference, 1.0 V and 0 V. The figures hold for a source of 20 Ω a pin |
 | CLK | in | 20 MHz clock, CLK high is P1 |
 | RST | in | holds both integrators and the clock divider in reset, active high |
 | CAL | in | shorts the sampling capacitors' bottom plates for offset calibration |
