@@ -234,7 +234,7 @@ cells are named, and ``signoff/pending`` holds the rows still missed.
      - A hand-planned script with the OTA on the symmetry axis and each half's capacitors beside it.
      - Built, with every group at planned offsets and no search. ``settle`` reads 9.9 to 21.5 ns at
        every corner (met). int1_x_error stays open at ss_hot (0.240 mV), the S/F wiring is 8.6 fF over
-       its budget, and the script (1,356 lines) and the cell (0.104 mm^2) are larger than aimed at.
+       its budget, and the script (1,361 lines) and the cell (0.104 mm^2) are larger than aimed at.
    * - R25
      - At ss_cold stage one settled in 23.5 ns on the schematic, with a tail that was taken to follow
        the output common mode.

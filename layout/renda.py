@@ -210,6 +210,7 @@ OTA_PORTS = OTA_SIGNALS + ["VDD", "VSS"]
 
 # heights of the rows and of the channel between the NMOS and PMOS rows
 DECAP_X, DECAP_Y, DECAP_GAP = 2.4, 0.6, 2.6  # decoupling MIMs from the axis and the bottom
+CMFB_GAP = 1.8  # MIM to MIM from the decoupling column to Cc and Cr: their Metal5 plates 0.6 um apart (M5.f)
 SINKS = 78.5  # bottom of the sink row, above the capacitors
 SMALL = SINKS + 12.6  # bottom of the small NMOS row
 CHANNEL = SMALL + 11.3
@@ -371,7 +372,7 @@ def draw_ota_half(layout, devices):
     for k, strip in enumerate(strips_p):
         straps.touch("mpc", t_strap if k % 2 == 0 else out_high, strip, 0.4)
     f_x, out_x, t_x = strips_n[2], strips_n[5], strips_p[0]
-    cmc_x = DECAP_X + devices["xcore.xbias.xcdn"]["w"] + 1.6 + devices["xcmfb.xccp"]["w"] - 1.0
+    cmc_x = DECAP_X + devices["xcore.xbias.xcdn"]["w"] + CMFB_GAP + devices["xcmfb.xccp"]["w"] - 1.0
     for y in (fn, fp):
         straps.touch(f"F{y}", y, f_x, 0.8)
     wire(cell, 3, f_x, fn, f_x, SLOT["F"], 0.3)
@@ -510,7 +511,7 @@ def draw_ota_half(layout, devices):
     # decoupling column and turn inward above it, the farthest one highest, so that none cross.
     cc, cr = devices["xcmfb.xccp"], devices["xcmfb.xcrp"]
     side = devices["xcore.xbias.xcdn"]["w"]
-    beside = DECAP_X + side + 1.6
+    beside = DECAP_X + side + CMFB_GAP
     cc_y = DECAP_Y + side / 2 + 3.15
     cr_y = cc_y + cc["w"] + 2.5
     turns = [DECAP_Y + 2 * side + DECAP_GAP + 1.6 + 1.2 * k for k in range(3)]
@@ -685,6 +686,10 @@ class Block:
         for other, other_level, x_other, other_low, other_high in self.verticals:
             if other != net and other_level == level and abs(x - x_other) < 0.699 and low < other_high + 0.5 and other_low < high + 0.5:
                 raise RuntimeError(f"{net} and {other} meet on Metal{level} at x {x:.2f}")
+            # two 0.4 um lines side by side over more than 1 um need 0.24 um between them (Mn.e)
+            if (other == net and other_level == level and 0.4 <= abs(x - x_other) < 0.639
+                    and min(high, other_high) - max(low, other_low) > 0.6):
+                raise RuntimeError(f"two {net} lines on Metal{level} at x {x:.2f} and {x_other:.2f} are too close")
         self.verticals.append((net, level, x, low, high))
         if draw:
             wire(self.cell, level, x, y1, x, y2)
@@ -740,7 +745,7 @@ ISOLATED = {"bootswitch": [["xmsw", "xmin"], ["xmcas"]]}  # NMOS on their own p-
 LEAF_EXITS = {  # each port's Metal4 exit from the left of the first row device, between the risers
     "integrator1_inv": {"A": 0.8, "Y": 0.0, "VDD": 1.5, "VSS": 4.0},
     "integrator1_nand": {"A": 0.9, "B": 1.6, "Y": 0.0, "VDD": 2.3, "VSS": 4.0},
-    "bootswitch": {"IN": 0.8, "OUT": 5.7, "CK": 1.5, "CKB": 6.4, "VDD": 8.4, "VSS": 4.3},
+    "bootswitch": {"IN": 0.8, "OUT": 5.7, "CK": 1.5, "CKB": 6.4, "VDD": 8.4, "VSS": 4.26},
 }
 UPPER_SHIFT = {"bootswitch": 1.0}  # the upper row's via pads clear of the risers from below
 

@@ -151,7 +151,7 @@ never committed.
 | `integrator1` | 319.0 x 325.5 um (103,806 um²) | `ota` on the axis. Each half holds its 42 units of 0.2 pF in 6 rows of 7 columns (Coff nearest the axis, then Cls, Cf, Cs in the middle column with Cf around it) inside a ring of VSS dummies, with X, S, K and F on the top plates. Under the array, one switch row for X, K, S, F and L, one for the DAC, reset and CAL switches, and the bootstrapped switch beside the OTA in its isolated p-wells. RBP and RBN sit left of side N between VSS straps |
 
 The area aim of 0.06 mm² for `integrator1` and the aim of a script of 300 to 400 lines (it has
-1,356) are not met, and both are open in `signoff/pending`.
+1,361) are not met, and both are open in `signoff/pending`.
 
 ![ota](doc/layout_ota.png)
 
